@@ -1,0 +1,71 @@
+Recovery of the well from below its target
+
+* Controller built from source by make
+.model junwell_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/junwell_cosim.vvp"] delay=10p
+
+.include spice/junwell.sp
+
+* Supply
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 0.5
+cdec vdd 0 100n
+
+* Reference clock, 20 MHz
+vref ref_src 0 pulse(0 {vdd} 20n 200p 200p 24.8n 50n)
+rref ref_src ref 50
+
+* Reset, then enable
+vrst rst_src 0 pwl(0 0 50n 0 50.2n {vdd})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 100n 0 100.2n {vdd})
+ren en_src en 50
+
+* Lock fraction, k = 60
+vhigh k_high 0 {vdd}
+rk5 k_high k5 50
+rk4 k_high k4 50
+rk3 k_high k3 50
+rk2 k_high k2 50
+rk1 0 k1 50
+rk0 0 k0 50
+
+* Logic-region well and its leakage
+cwell vbb 0 20p
+bleak 0 vbb i=10n*tanh(-v(vbb)/50m)
+
+* Pull the well to -1.0 V after calibration, far below its target
+vdeep deep 0 -1.0
+vpull pull 0 pwl(0 0 1.5u 0 1.51u 1 1.75u 1 1.76u 0)
+.model bench_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12
+spull vbb deep pull 0 bench_switch
+
+xjunwell vdd 0 vbb ref rst_n en k5 k4 k3 k2 k1 k0
++ pcode8 pcode7 pcode6 pcode5 pcode4 pcode3 pcode2 pcode1 pcode0 pcode_valid lock limit junwell
+
+.control
+set num_threads=1
+save v(vbb) v(xjunwell.ring_clk)
+echo "recover: running 8.1 us"
+tran 100p 8.1u
+
+* Report the well after the pull is released
+meas tran vbb_min min v(vbb)
+let vbb_min_v = vbb_min
+meas tran vbb_high max v(vbb) from=1.8u to=8.1u
+let vbb_max_mv = vbb_high*1e3
+meas tran vbb_end find v(vbb) at=8.1u
+let vbb_end_v = vbb_end
+
+* Report the zero-bias ring rate seen during the first count
+meas tran tring_a when v(xjunwell.ring_clk)=0.9 rise=20
+meas tran tring_b when v(xjunwell.ring_clk)=0.9 rise=60
+let f0_mhz = 40/(tring_b-tring_a)/1e6
+
+let en_us = 0.1
+echo "vbb_min_v = $&vbb_min_v"
+echo "vbb_max_mv = $&vbb_max_mv"
+echo "vbb_end_v = $&vbb_end_v"
+echo "f0_mhz = $&f0_mhz"
+echo "en_us = $&en_us"
+.endc
+.end

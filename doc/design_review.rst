@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan of junwell was reviewed before design by readers who had no part in
+it, working concrete cases by hand from the kit's model files. A second reading
+of the plan and the specification added two cases (S1 and S2). Each row names
+the run or test that covers the case, and says whether that run exists yet.
+The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A two-stage Dickson of diode-connected thick-oxide NMOS has almost no
+       drive at ss_cold, so lock takes over 27 us.
+     - blocks lock
+     - One-stage negative Dickson with charge-transfer switches.
+     - pump_neg bench at every corner (voc_v, step_020_mv, step_045_mv).
+       Exists.
+   * - R2
+     - Pump wells on a fixed node forward-bias a junction each cycle.
+     - blocks lock
+     - PMOS n-wells on VSS. The NMOS isolated p-well sits on VBB, and every
+       NMOS gate is coupled up from VBB, so a closed transfer switch holds its
+       branch at VBB. This replaces the plan's cross-coupled well pair, which
+       lets the branch run a threshold below the well before it follows.
+     - pump_neg bench, fwd_mv from VBB = 0 V at every corner, and lock_fwd_mv
+       in the lock bench. Both exist. Not met at tt and ss_cold (see
+       signoff/pending).
+   * - R3
+     - A pump that runs the whole window moves the count by up to 11.8
+       counts, and the loop hunts.
+     - blocks lock at ff_hot
+     - Pump runs only inside the 16-period gate.
+     - lock bench at every corner exists. The loop model at the corner
+       extremes comes later.
+   * - R4
+     - A loop orbiting -2, 0, +2, 0 never raises LOCK.
+     - LOCK wrong
+     - LOCK rises on two windows with abs(e) <= 2.
+     - lock_rise_us in the lock bench exists. The controller bench's orbit
+       case comes later.
+   * - R5
+     - Return-pump gate drive referred to VBB pushes the well above 0 V.
+     - breaks never above ground
+     - Gates coupled through their own capacitors, so the drive charge
+       returns to VSS. The transfer switches are PMOS on an n-well at VSS,
+       whose channel charge leaves the well more negative. The clock is gated
+       ahead of every driver. A stopped pump holds every switch open.
+     - pump_ret bench (step_005_pct, step_045_pct, step_100_pct,
+       vbb_max_mv) at every corner. Exists.
+   * - R6
+     - EN falling during the zero-bias count, or K = 0, leaves the negative
+       pump running to its floor.
+     - breaks the product
+     - EN falling before PCODE_VALID returns to idle. No pump without
+       PCODE_VALID. K synchronised and taken on two equal samples. LIMIT on
+       an unreachable target.
+     - Written into the controller. The controller bench and the K = 0 run
+       come later.
+   * - R7
+     - The open clamp let the well float above 0 V in reset and hold.
+     - false bench start
+     - Clamp closed by reset until PCODE is latched. Bench leakage vanishes at
+       zero bias. Refresh every 256 REF periods of hold.
+     - vbb_t0_mv in the lock bench exists. The reset test and the 2 ms hold
+       case come later.
+   * - R8
+     - A ring that never reaches the counter scores as a perfect lock.
+     - verification hole
+     - A count below 32 raises LIMIT. The lock and hold benches fail when
+       PCODE lies outside 64 to 255 or the well stayed above -0.1 V.
+     - Guard in the lock figures (tested in tests/test_lock_figures.py) and
+       in the hold bench. Exists. The planted fault comes later.
+   * - R9
+     - Whole-circuit runs of 16 to 40 minutes push CI over budget.
+     - CI over budget
+     - Ring of at most 120 MOSFETs, lock run of 11.1 us, faults on short
+       benches.
+     - Run times of the lock, hold and recover benches at every corner in
+       doc/run_times.rst. The lock at ff_hot takes 16.9 minutes against
+       15, listed in signoff/pending.
+   * - R10
+     - 160 MHz needs too many NAND2 stages and too much power.
+     - thin margin
+     - Thirteen stacked NAND stages with capacitor load.
+     - tuning bench at every corner (f0_mhz, drop_pct, counts_per_volt,
+       ring_power_mw). 78 MOSFETs. Exists.
+   * - R11
+     - The slowest pump clock could miss the start-up row at ss_cold.
+     - blocks startup_pump_clock
+     - Slowest rate 13 MHz or more, bias live while gated.
+     - startup and pump_clk benches at every corner. Exists.
+   * - R12
+     - K = 0 drives the well below the ring model's body bias range.
+     - devices outside their model
+     - VBB never below -1.8 V, set by the pump's open circuit.
+     - pump_neg voc_v at ff_hot exists. The K = 0 run comes later.
+   * - R13
+     - Default bridge thresholds clock every edge twice.
+     - wrong counts
+     - Both adc_bridge thresholds at vdd/2, dac_bridge high level {vdd}.
+     - pcode_error_counts in the lock bench at every corner. Exists. At tt
+       the lock bench's PCODE of 128 lies 0.1 counts from the tuning bench's
+       f0 x 800 ns.
+   * - R14
+     - The first count after hold is stale.
+     - wrong first window
+     - The ring runs two clearing periods before the gate opens.
+     - Written into the controller. The controller bench case comes later.
+   * - R15
+     - PCODE is ready 1.2 us after EN, so lock in 5.5 us was short.
+     - wrong claim
+     - Lock stated as 5.7 to 6.6 us from e = -11.
+     - settle_us in the lock bench at every corner. Exists.
+   * - S1
+     - Lock and hold approach the target from above, so the return pump never
+       works in the whole circuit, and a dead or miswired return pump passes
+       every row.
+     - blocks a corner in use
+     - A whole-circuit bench pulls the well to -1.0 V after calibration and
+       the loop must bring the count back within 2 counts, with VBB never
+       above 0 V.
+     - recover bench at every corner (late_error_counts, peak_error_counts,
+       vbb_max_mv). Exists.
+   * - S2
+     - With each PMOS gate on the opposite branch, a branch node of the
+       negative pump reaches about +0.5 V on the first edges and forward-biases
+       its p+ junction.
+     - breaks no forward bias
+     - Each PMOS gate is driven through its own capacitor, closes before its
+       branch rises and opens before it falls. Branch edges are slow ramps.
+       The largest forward voltage fell from 350 to 183 mV at tt, short of
+       100 mV (three attempts in the failure log).
+     - pump_neg bench fwd_mv from the first edge at every corner, and
+       lock_fwd_mv in the lock bench from enable. Both exist. Still open.

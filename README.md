@@ -1,0 +1,110 @@
+# junwell
+
+junwell is a self-calibrating NMOS process sensor and body-bias generator on SKY130. At
+power-up it counts a replica critical-path ring at zero body bias and reports that count as the
+process code PCODE. It then pumps the isolated p-well of a logic region to a reverse body bias
+until the ring runs at K/64 of its zero-bias count, within 2 counts. A rule table picks the
+pump and its clock rate from the frequency error in each counting window.
+
+The circuit is hand-written SPICE on the sky130A kit and the controller is synthesisable
+SystemVerilog, which runs inside ngspice through d_cosim and Icarus Verilog.
+
+## Block diagram
+
+```
+              REF 20 MHz   RST_N   EN   K[5:0]
+                  |          |      |     |
+            +-----v----------v------v-----v------+
+            |  controller (rtl/junwell_ctrl.sv)  |---> PCODE[8:0], PCODE_VALID,
+            |  count, rule table, LOCK, LIMIT    |     LOCK, LIMIT
+            +--+--------+-----------+--------+---+
+      ring_en  |  rate  |     dn_en | up_en  | clamp
+               |        v           |        |
+               |  +-----------+     |        |
+               |  | pump clock|-----+--------+------+
+               |  +-----------+     |        |      |
+               v                    v        v      |
+         +-----------+        +---------+ +--------------+
+         | replica   |        | negative| | return pump  |
+         | ring      |        | pump    | | and clamp    |
+         +--+----+---+        +----+----+ +------+-------+
+            |    ^                 |             |
+  ring_buf  |    |                 v             v
+  to count -+    +--------------- VBB (p-well of the logic region, 20 pF)
+```
+
+| block | file | job |
+|---|---|---|
+| replica ring | spice/ring.sp | 13 stacked-NMOS NAND stages in the p-well on VBB |
+| ring buffer | spice/ring_buf.sp | two inverters that restore the ring edge for the counter |
+| pump clock | spice/pump_clk.sp | current-starved ring at 15, 33 and 50 MHz |
+| negative pump | spice/pump_neg.sp | one-stage Dickson with charge-transfer switches |
+| return pump | spice/pump_ret.sp | switched capacitor toward ground and the zero clamp |
+| well junction | spice/well_junction.sp | the kit's p-well to deep n-well junction without its series resistance |
+| macro | spice/junwell.sp | the blocks, the kit buffers of the controller outputs and the pins |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| vbb | analog | p-well of the logic region |
+| ref | input | 20 MHz reference |
+| rst_n | input | asynchronous reset, closes the zero clamp |
+| en | input | starts calibration, and after PCODE_VALID stops and resumes tracking |
+| k5..k0 | input | lock fraction K, target = (K x PCODE) >> 6 |
+| pcode8..pcode0 | output | zero-bias ring count in 16 REF periods |
+| pcode_valid | output | PCODE latched and at least 32 |
+| lock | output | two windows in a row within 2 counts of target |
+| limit | output | target out of reach, or the ring did not run |
+
+## Results
+
+The datasheet in doc/datasheet.rst gives every row, doc/run_times.rst gives the ngspice run
+times, doc/design_review.rst lists the review's cases with the runs that cover them, and
+doc/failures.rst records each design failure with its cause and fix.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| lock: late error, K = 60 | at most 2 counts | 1 | 0 | 1 | met |
+| lock time | at most 8 us (stretch 5 us) | 3.07 us | 3.07 us | 3.07 us | met |
+| PCODE | 64 to 255 | 128 | 100 | 163 | |
+| VBB at lock | | -0.287 V | -0.314 V | -0.391 V | |
+| calibration power | at most 0.5 mW at tt | 0.116 mW | 0.080 mW | 0.166 mW | met |
+| tuning: drop at -1.0 V | at least 8% (stretch 15%) | 16.9% | 20.3% | 14.0% | met, stretch missed at ff_hot |
+| matching: sigma/mean of f0, 30 samples | at most 1.0% | 0.50% | | | met |
+| hold: droop in 10 us at 85 C | at most 20 mV | 5.1 mV | 5.0 mV | 5.2 mV | met |
+| ring start-up | at most 50 ns | 12.6 ns | 16.1 ns | 9.9 ns | met |
+| pump clock start-up | at most 200 ns | 84.1 ns | 86.2 ns | 96.0 ns | met |
+| recovery from -1.0 V: late error | at most 2 counts | 1 | 2 | 1 | met |
+| pump junction forward voltage, whole circuit | at most 100 mV | 354 mV | 252 mV | 188 mV | not met |
+| agreement of model and transistors | within 2 counts | | | | not built |
+
+The whole-circuit rows come from `signoff sim signoff/junwell.toml lock hold recover` with
+`--corner` at each corner, run on 2026-12-22 on the schematic with estimated wire loads. The
+tuning, matching and start-up rows come from runs of the same day. Every row of the project's
+own (pump clock, negative pump, return pump, recovery) is in signoff/junwell.toml, and
+signoff/pending lists every row and part that is not met or not built, with its reason.
+
+## Use
+
+You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13, GNU
+make, Python 3 and the sign-off command `signoff`, which this project needs and does not
+contain. Only a final line of SIGNOFF PASS from `signoff run` means that the design is signed
+off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+To run the lock at the typical corner and draw VBB and the ring count against time into
+doc/lock_tt.png:
+
+```
+make lock-plot
+```
+
+To build the controller, run the tests and run the sign-off on every configuration, then print
+the open items:
+
+```
+make test
+```
+
+`.ci/run` installs what the tests need and runs `make test` from a clean tree.
