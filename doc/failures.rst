@@ -20,9 +20,10 @@ More counts per volt than the plan's loop budget
    The stacked ring gives about 24 counts per volt near lock (tuning bench,
    every corner), where the plan budgets 15. Each pump cycle therefore moves
    the count about 1.6 times further than the budget assumes. The ring was
-   kept, because the lock bench settles within the dead band at tt and the
-   drop meets the 15% stretch row at tt and ss_cold. The loop model must run
-   this slope at the corner extremes before the pump steps are fixed.
+   kept, because the drop meets the 15% stretch row at tt and ss_cold, and
+   the lock benches of 2026-12-22 settle with a late error of 1, 0 and 1
+   counts at tt, ss_cold and ff_hot. The loop model must still run this
+   slope at the corner extremes.
 
 Ring benches without the output wire
    The lock bench at tt latched PCODE = 128, while the tuning bench's

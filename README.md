@@ -64,6 +64,8 @@ The datasheet in doc/datasheet.rst gives every row, doc/run_times.rst gives the 
 times, doc/design_review.rst lists the review's cases with the runs that cover them, and
 doc/failures.rst records each design failure with its cause and fix.
 
+![VBB and the ring count during the lock at tt](doc/lock_tt.png)
+
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | lock: late error, K = 60 | at most 2 counts | 1 | 0 | 1 | met |
@@ -84,7 +86,9 @@ The whole-circuit rows come from `signoff sim signoff/junwell.toml lock hold rec
 `--corner` at each corner, run on 2026-12-22 on the schematic with estimated wire loads. The
 tuning, matching and start-up rows come from runs of the same day. Every row of the project's
 own (pump clock, negative pump, return pump, recovery) is in signoff/junwell.toml, and
-signoff/pending lists every row and part that is not met or not built, with its reason.
+signoff/pending lists every row and part that is not met or not built, with its reason. The
+whole of `.ci/run` on a clean clone took 23 minutes on eight cores and ended in SIGNOFF OPEN,
+with the same figures.
 
 ## Use
 
