@@ -84,8 +84,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - Ring of at most 120 MOSFETs, lock run of 11.1 us, faults on short
        benches.
      - Run times of the lock, hold and recover benches at every corner in
-       doc/run_times.rst. The lock at ff_hot takes 17.1 minutes against
-       15, listed in signoff/pending. CI took 23 minutes.
+       doc/run_times.rst. The lock at ff_hot took 17.1 and 21.0 minutes
+       against 15, listed in signoff/pending. CI took 23 and 29 minutes.
    * - R10
      - 160 MHz needs too many NAND2 stages and too much power.
      - thin margin

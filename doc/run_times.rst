@@ -36,6 +36,12 @@ bench misses the first by 2.1 minutes (14%), and the hold and recover benches me
 meets the second. The ring dominates the cost, because its edges at 125 to 200 MHz hold the
 time step near 10 ps for the whole run.
 
+A second run of .ci/run on a clean clone the same day, of the commit that added this file,
+took 29 minutes, with the sign-off of the specification rows at 1733 s. Its lock runs took
+17.3, 13.3 and 21.0 minutes at tt, ss_cold and ff_hot, its hold runs 12.8, 9.9 and 15.8
+minutes, and its recover runs 14.3, 10.3 and 18.2 minutes. Run times on this machine vary by
+about 20% from one run to the next, so CI sits close to its 30-minute target.
+
 Single runs of `signoff sim signoff/junwell.toml BENCH --corner CORNER -j 1` on the same day,
 with up to eight runs sharing the machine, took 16.2, 13.3 and 16.9 minutes for the lock at
 tt, ss_cold and ff_hot.

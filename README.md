@@ -87,8 +87,8 @@ The whole-circuit rows come from `signoff sim signoff/junwell.toml lock hold rec
 tuning, matching and start-up rows come from runs of the same day. Every row of the project's
 own (pump clock, negative pump, return pump, recovery) is in signoff/junwell.toml, and
 signoff/pending lists every row and part that is not met or not built, with its reason. The
-whole of `.ci/run` on a clean clone took 23 minutes on eight cores and ended in SIGNOFF OPEN,
-with the same figures.
+whole of `.ci/run` on a clean clone took 23 and 29 minutes on eight cores in two runs, and
+ended in SIGNOFF OPEN both times, with the same figures.
 
 ## Use
 
