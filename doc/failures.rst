@@ -107,8 +107,11 @@ Branch junctions forward-biased at the switch edges (three attempts)
    driven from the slowed complementary gates. The pump bench gave 183 mV at
    tt, 248 mV at ss_cold and 95 mV at ff_hot, with the steady excursions at
    -0.45 V under 60 mV. Cause of the rest: at a well of 0 V the branch's two
-   rails coincide, so a kick of either sign forward-biases one junction. The
-   row stays pending with its best figure, 183 mV at tt.
+   rails coincide, so a kick of either sign forward-biases one junction.
+   With the clock gate of the next entry in place, the pump bench gave
+   190 mV at tt, 248 mV at ss_cold and 87 mV at ff_hot, and the whole
+   circuit 354, 252 and 188 mV (lock bench). Both rows stay pending with
+   these figures.
 
 Pump stopped in the middle of a branch ramp
    The first lock run at tt with the real pumps gave a forward bias of
@@ -118,9 +121,16 @@ Pump stopped in the middle of a branch ramp
    cut pulse shorter than a branch ramp reached the drivers, and the
    switches were released 0.8 ns after EN fell while the last ramp still
    ran. Fix: the kit's clock gate (dlclkp) passes only whole pulses, and the
-   switches stay live for about 15 ns after EN falls. The pump bench gained a
+   switches stay live for about 35 ns after EN falls. The pump bench gained a
    run that stops and restarts the pump at three clock phases. It gave
    115 mV there at tt.
+
+Stop delay that also delayed the start
+   The first stop delay used a long weak inverter in both directions. The
+   pump bench at tt then gave steps of 0.4 to 0.6 mV a cycle, a tenth of the
+   others, because the clock started long after EN rose. Fix: a short PMOS
+   lets the delayed enable rise in a few nanoseconds, and only the long NMOS
+   delays its fall. The steps returned to 5.7 to 8.0 mV a cycle.
 
 Return pump
 -----------

@@ -4,12 +4,12 @@
 
 * Delay enable for ordered start and stop
 * The clock starts after the switches are live and stops before they are released. The
-* switches stay live for about 15 ns after EN falls, longer than the last branch ramp, so
-* that no branch edge ever meets two open switches.
+* switches stay live for about 35 ns after EN falls at tt, longer than the last branch ramp,
+* so that no branch edge meets two open switches.
 xenable_n en vss vss vdd vdd enable_n sky130_fd_sc_hd__inv_1
 xhold_p enable_slow enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rises in a few ns
-xhold_n enable_slow enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; falls in about 15 ns
-xhold_c enable_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 98 fF
+xhold_n enable_slow enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, falls in about 35 ns
+xhold_c enable_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 98 fF, sets the stop delay
 xenable_late enable_slow vss vss vdd vdd enable_late sky130_fd_sc_hd__buf_1
 xenable_clock en enable_late vss vss vdd vdd enable_clock sky130_fd_sc_hd__and2_1
 xenable_switch en enable_late vss vss vdd vdd enable_switch sky130_fd_sc_hd__or2_1
@@ -36,8 +36,8 @@ xrestore_b_n transfer_a vss vss vdd vdd restore_b_n sky130_fd_sc_hd__inv_1
 * Slow the switch gate edges
 * A gate that falls in about a nanosecond lets the channel charge drain into the well
 * instead of kicking the branch. Each drive is the complement of the one beside it.
-xslow_pna drive_na restore_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xslow_nna drive_na restore_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xslow_pna drive_na restore_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; about 1 ns into 65 fF
+xslow_nna drive_na restore_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half width, NMOS is stronger
 xslow_pnb drive_nb restore_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xslow_nnb drive_nb restore_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xslow_ppa drive_pa transfer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -58,18 +58,18 @@ cw_gate_pb gate_pb vss 2f
 * Couple transfer gates above the well
 * Each NMOS gate swings from VBB to about VBB + 1.4 V, so it closes with the same drive at
 * any well voltage and opens fully down to the pump's floor.
-xcouple_na drive_na gate_na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcouple_na drive_na gate_na sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 13 fF of gate
 xcouple_nb drive_nb gate_nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrestore_na gate_na gate_nb vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrestore_na gate_na gate_nb vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_nb gate_nb gate_na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_gate_na gate_na vss 2f
 cw_gate_nb gate_nb vss 2f
 
 * Drive flying capacitors with slow edges
-* Long devices stretch each branch edge to a few nanoseconds, so that the closed switch
-* carries the branch charge with under 0.1 V across it.
-xdrive_pa phase_a phase2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdrive_na phase_a phase2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Long devices stretch each branch edge over most of a half period, so that the closed
+* switch carries the branch charge as a current of about 13 uA.
+xdrive_pa phase_a phase2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 57 fF over about 8 ns
+xdrive_na phase_a phase2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; three times longer to match the PMOS
 xdrive_pb phase_b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdrive_nb phase_b phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -83,23 +83,23 @@ cw_branch_b branch_b vss 3f
 * Cancel switch gate kicks
 * Every switch edge kicks the floating branch the wrong way through its gate. The opposite
 * edge of a complementary control line, through a small capacitor, takes that charge back.
-xcancel_aa drive_pb branch_a sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcancel_aa drive_pb branch_a sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 ; 3 fF, best of 2, 3 and 4.5 fF in the pump bench
 xcancel_ab drive_nb branch_a sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 xcancel_ba drive_pa branch_b sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 xcancel_bb drive_na branch_b sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * Restore branches to ground
 * The n-well sits on VSS, so a branch above ground would forward-bias the drain.
-xswitch_pa branch_a gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the rising branch under 0.1 V
+xswitch_pa branch_a gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide for a small drop at the ramp current
 xswitch_pb branch_b gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Transfer branch charge from the well
-* The isolated p-well sits on VBB, the lowest node that stays, and the transfer switch holds
-* the falling branch within 0.1 V of it.
-xswitch_na branch_a gate_na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The isolated p-well sits on VBB, the lowest node that stays, and the closed transfer switch
+* keeps the falling branch near it. Gate kicks at the switch edges still reach 0.2 V.
+xswitch_na branch_a gate_na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as wide as the restore switch
 xswitch_nb branch_b gate_nb vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Model the isolated p-well
-xwell vbb vdd well_junction area=60 perim=32
+xwell vbb vdd well_junction area=60 perim=32 ; transfer and restore NMOS with spacing
 
 .ends pump_neg
