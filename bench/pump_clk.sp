@@ -6,10 +6,14 @@ rsupply supply vdd 0.5
 cdecouple vdd 0 100n
 vsense vdd vdd_block 0
 
-* Step rate code 000, 001, 011, 111 through controller buffers
-vrate0 drive0 0 pwl(0 0 1.2u 0 1.2002u {vdd})
-vrate1 drive1 0 pwl(0 0 2.2u 0 2.2002u {vdd})
-vrate2 drive2 0 pwl(0 0 2.6u 0 2.6002u {vdd})
+* Step rate code 000, 001, 011, 111, then start and stop it at ten phases
+* Each stop lands at a later phase of the output than the one before, six at 111 and
+* four at 001. The start and stop times are listed again in the control block below.
+vrate0 drive0 0 pwl(0 0 1.2u 0 1.2002u {vdd} 3u {vdd} 3.0002u 0 3.1u 0 3.1002u {vdd} 3.22u {vdd} 3.2202u 0 3.45u 0 3.4502u {vdd} 3.574u {vdd} 3.5742u 0 3.8u 0 3.8002u {vdd} 3.928u {vdd} 3.9282u 0 4.15u 0 4.1502u {vdd} 4.282u {vdd} 4.2822u 0 4.5u 0 4.5002u {vdd} 4.636u {vdd} 4.6362u 0 4.85u 0 4.8502u {vdd} 4.99u {vdd} 4.9902u 0 5.2u 0 5.2002u {vdd} 5.33u {vdd} 5.3302u 0 5.55u 0 5.5502u {vdd} 5.697u {vdd} 5.6972u 0 5.9u 0 5.9002u {vdd} 6.064u {vdd} 6.0642u 0 6.25u 0 6.2502u {vdd} 6.431u {vdd} 6.4312u 0)
+vrate1 drive1 0 pwl(0 0 2.2u 0 2.2002u {vdd} 3u {vdd} 3.0002u 0 3.1u 0 3.1002u {vdd} 3.22u {vdd} 3.2202u 0 3.45u 0 3.4502u {vdd} 3.574u {vdd} 3.5742u 0 3.8u 0 3.8002u {vdd} 3.928u {vdd} 3.9282u 0 4.15u 0 4.1502u {vdd} 4.282u {vdd} 4.2822u 0 4.5u 0 4.5002u {vdd} 4.636u {vdd} 4.6362u 0 4.85u 0 4.8502u {vdd} 4.99u {vdd} 4.9902u 0)
+vrate2 drive2 0 pwl(0 0 2.6u 0 2.6002u {vdd} 3u {vdd} 3.0002u 0 3.1u 0 3.1002u {vdd} 3.22u {vdd} 3.2202u 0 3.45u 0 3.4502u {vdd} 3.574u {vdd} 3.5742u 0 3.8u 0 3.8002u {vdd} 3.928u {vdd} 3.9282u 0 4.15u 0 4.1502u {vdd} 4.282u {vdd} 4.2822u 0 4.5u 0 4.5002u {vdd} 4.636u {vdd} 4.6362u 0 4.85u 0 4.8502u {vdd} 4.99u {vdd} 4.9902u 0)
+
+* Drive the rate pins through controller buffers
 xbuffer0 drive0 0 0 vdd vdd rate0 sky130_fd_sc_hd__buf_2
 xbuffer1 drive1 0 0 vdd vdd rate1 sky130_fd_sc_hd__buf_2
 xbuffer2 drive2 0 0 vdd vdd rate2 sky130_fd_sc_hd__buf_2
@@ -29,8 +33,8 @@ cwire out 0 5f
 set num_threads=1
 save v(out) v(rate0) v(vdd_block) i(vsense)
 echo "running pump clock transient"
-tran 20p 3.0u 0 100p
-echo "measuring"
+tran 20p 6.6u 0 100p
+echo "measuring rates"
 let failures = 0
 
 * Find enable edge at the rate0 pin
@@ -62,44 +66,58 @@ meas tran rise4 when v(out)=half rise=4 td=1.2u > /dev/null
 meas tran rise5 when v(out)=half rise=5 td=1.2u > /dev/null
 meas tran rise6 when v(out)=half rise=6 td=1.2u > /dev/null
 
-* Measure settled period at 001
-let start001 = -1
-let stop001 = -1
-meas tran start001 when v(out)=half rise=1 td=1.6u > /dev/null
-meas tran stop001 when v(out)=half rise=5 td=1.6u > /dev/null
-if start001 < 0 or stop001 < 0 or stop001 > 2.2u
-  echo "error: no settled period at 001"
-  let failures = failures + 1
-  let stop001 = start001 + 1
+* Measure settled periods and high phases
+* Each window holds four whole periods. The list gives its start and the end of its rate.
+compose window_start values 1.6u 2.35u 2.75u
+compose window_end values 2.2u 2.6u 3.0u
+let periods = vector(3)
+let duty = vector(3)
+let high_phase = vector(3)
+let window = 0
+while window < 3
+  let from = window_start[window]
+  let rising = vector(5)
+  let falling = vector(4)
+  let n = 1
+  while n <= 5
+    let edge = -1
+    meas tran edge when v(out)=half rise=$&n td=$&from > /dev/null
+    let rising[n-1] = edge
+    let n = n + 1
+  end
+  let first = rising[0]
+  let n = 1
+  while n <= 4
+    let edge = -1
+    meas tran edge when v(out)=half fall=$&n td=$&first > /dev/null
+    let falling[n-1] = edge
+    let n = n + 1
+  end
+  if first < 0 or rising[4] < 0 or rising[4] > window_end[window] or falling[3] < 0
+    echo "error: no four settled periods in window $&window"
+    let failures = failures + 1
+    let rising[4] = rising[0] + 1
+  end
+  let periods[window] = (rising[4] - rising[0]) / 4
+  let high_phase[window] = (falling[0] + falling[1] + falling[2] + falling[3] - rising[0] - rising[1] - rising[2] - rising[3]) / 4
+  let duty[window] = high_phase[window] / periods[window] * 100
+  let window = window + 1
 end
-let period001 = (stop001 - start001) / 4
-let f001 = 1e-6 / period001
+let period001 = periods[0]
+let f001 = 1e-6 / periods[0]
+let f011 = 1e-6 / periods[1]
+let f111 = 1e-6 / periods[2]
 
-* Measure settled period at 011
-let start011 = -1
-let stop011 = -1
-meas tran start011 when v(out)=half rise=1 td=2.35u > /dev/null
-meas tran stop011 when v(out)=half rise=4 td=2.35u > /dev/null
-if start011 < 0 or stop011 < 0 or stop011 > 2.6u
-  echo "error: no settled period at 011"
-  let failures = failures + 1
-  let stop011 = start011 + 1
-end
-let f011 = 3e-6 / (stop011 - start011)
-
-* Measure settled period and power at 111
+* Measure supply power over the 111 window
 let start111 = -1
 let stop111 = -1
 meas tran start111 when v(out)=half rise=1 td=2.75u > /dev/null
-meas tran stop111 when v(out)=half rise=6 td=2.75u > /dev/null
-if start111 < 0 or stop111 < 0 or stop111 > 3.0u
-  echo "error: no settled period at 111"
-  let failures = failures + 1
-  let stop111 = start111 + 1
-end
-let f111 = 5e-6 / (stop111 - start111)
+meas tran stop111 when v(out)=half rise=5 td=2.75u > /dev/null
 let supply_power = v(vdd_block) * i(vsense)
-meas tran power111 avg supply_power from=start111 to=stop111 > /dev/null
+let power111 = -1
+if start111 > 0 and stop111 > start111
+  meas tran power111 avg supply_power from=start111 to=stop111 > /dev/null
+end
 
 * Find first period within 5% of settled
 let first_period = rise2 - rise1
@@ -130,6 +148,49 @@ if pump_clock < 0
   let failures = failures + 1
 end
 
+* Measure shortest high pulse after every stop
+* A stop at 111 is judged against the settled high phase at 111, and one at 001 against 001.
+echo "measuring stops"
+compose stop_start values 3.1u 3.45u 3.8u 4.15u 4.5u 4.85u 5.2u 5.55u 5.9u 6.25u
+compose stop_time values 3.22u 3.574u 3.928u 4.282u 4.636u 4.99u 5.33u 5.697u 6.064u 6.431u
+compose stop_window values 2 2 2 2 2 2 0 0 0 0
+let runt = 1000
+let stop = 0
+while stop < 10
+  let from = stop_start[stop]
+  let until = stop_start[stop] + 345n
+  let last_fall = -1
+  let last_rise = -1
+  let resting = -1
+  let stop_at = stop_time[stop]
+  let next_fall = -1
+  let next_rise = -1
+  meas tran last_fall when v(out)=half fall=LAST from=$&from to=$&until > /dev/null
+  meas tran resting find v(out) at=$&until > /dev/null
+  if last_fall > from
+    meas tran last_rise when v(out)=half rise=LAST from=$&from to=$&last_fall > /dev/null
+  end
+  if last_rise < from or resting > half
+    echo "error: stop $&stop gave no whole pulse or did not stop"
+    let failures = failures + 1
+  else
+    let pulse = (last_fall - last_rise) / high_phase[stop_window[stop]] * 100
+    if last_fall > stop_at
+      meas tran next_fall when v(out)=half fall=1 td=$&stop_at > /dev/null
+      meas tran next_rise when v(out)=half rise=LAST from=$&from to=$&next_fall > /dev/null
+      let first_pulse = (next_fall - next_rise) / high_phase[stop_window[stop]] * 100
+      if first_pulse < pulse
+        let pulse = first_pulse
+      end
+    end
+    echo "stop $&stop shortest high pulse after the stop $&pulse %"
+    if pulse < runt
+      let runt = pulse
+    end
+  end
+  let stop = stop + 1
+end
+
 * Stop on any missing figure
 if failures > 0
   echo "error: $&failures figures could not be measured"
@@ -140,16 +201,24 @@ end
 let f001_mhz = f001
 let f011_mhz = f011
 let f111_mhz = f111
+let duty001_pct = duty[0]
+let duty011_pct = duty[1]
+let duty111_pct = duty[2]
 let pump_clock_ns = pump_clock * 1e9
 let first_period_error_pct = first_period_error
 let power_uw = power111 * 1e6
+let runt_pct = runt
 echo "f001_mhz = $&f001_mhz"
 echo "f011_mhz = $&f011_mhz"
 echo "f111_mhz = $&f111_mhz"
+echo "duty001_pct = $&duty001_pct"
+echo "duty011_pct = $&duty011_pct"
+echo "duty111_pct = $&duty111_pct"
 echo "pump_clock_ns = $&pump_clock_ns"
 echo "first_period_error_pct = $&first_period_error_pct"
 echo "power_uw = $&power_uw"
 echo "idle_edges = $&idle_edges"
+echo "runt_pct = $&runt_pct"
 .endc
 
 .end

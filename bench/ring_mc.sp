@@ -15,6 +15,7 @@ cwell vbb 0 20p
 
 * Ring and buffer into a counter clock pin
 xring en ring_out vbb vdd 0 ring
+xring_well vbb vdd well_junction area=400 perim=90
 xbuf ring_out clk vdd 0 ring_buf
 
 * Load the ring output with its wire in the macro

@@ -16,6 +16,7 @@ xrate2 0 0 0 vdd vdd rate2 sky130_fd_sc_hd__buf_2
 rbias 0 vbb 1k
 cwell vbb 0 20p
 xring en ring_out vbb vdd 0 ring
+xring_well vbb vdd well_junction area=400 perim=90
 xbuf ring_out clk vdd 0 ring_buf
 
 * Load the ring output with its wire in the macro
@@ -31,8 +32,8 @@ cw_pump_clock pump_clock 0 10f
 .control
 set num_threads=1
 save v(clk) v(pump_clock) v(en) v(rate0)
-echo "startup: running 600 ns from the idle operating point"
-tran 20p 600n
+echo "startup: running 800 ns from the idle operating point"
+tran 20p 800n
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_rate when v(rate0)=0.9 rise=1
 
@@ -41,6 +42,7 @@ let ring_edges = 41
 let ring_rise = vector(ring_edges)
 let n = 1
 while n <= ring_edges
+  let edge = -1
   meas tran edge when v(clk)=0.9 rise=$&n
   let ring_rise[n-1] = edge
   let n = n + 1
@@ -63,6 +65,7 @@ let pump_edges = 8
 let pump_rise = vector(pump_edges)
 let n = 1
 while n <= pump_edges
+  let edge = -1
   meas tran edge when v(pump_clock)=0.9 rise=$&n
   let pump_rise[n-1] = edge
   let n = n + 1
@@ -84,6 +87,16 @@ let ring_period_ns = ring_final*1e9
 let pump_clock_mhz = 1e-6/pump_final
 
 * A figure that found no settled period fails rather than reads as fast
+* Eight pump clock rises at the 13 MHz floor end near 640 ns, so 800 ns holds them.
+if ring_rise[40] < 0
+  echo "startup: the ring gave fewer than 41 rises"
+  let ring_ns = -1
+end
+if pump_rise[7] < 0
+  echo "startup: the pump clock gave fewer than 8 rises"
+  let pump_clock_ns = -1
+  let first_period_error_pct = 9999
+end
 if ring_ns < 0
   echo "startup: no ring period came within 2% of the final one"
   let ring_ns = 9999

@@ -3,7 +3,10 @@ Design review
 
 The plan of junwell was reviewed before design by readers who had no part in
 it, working concrete cases by hand from the kit's model files. A second reading
-of the plan and the specification added two cases (S1 and S2). Each row names
+of the plan and the specification added two cases (S1 and S2). A review of the
+pumps as built, with short runs of the pumps alone and the real pump clock,
+found three more (T1 to T3). The runs at the crossings of the specification's
+ranges added C1 and C2, and drawing the ring added L1. Each row names
 the run or test that covers the case, and says whether that run exists yet.
 The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
 
@@ -140,3 +143,64 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        100 mV (three attempts in the failure log).
      - pump_neg bench fwd_mv from the first edge at every corner, and
        lock_fwd_mv in the lock bench from enable. Both exist. Still open.
+   * - T1
+     - The stopped negative pump leaves branch_a, gate_na and gate_nb floating
+       at the well level of the stop. A later rise of VBB leaves these n+
+       nodes 0.4 to 0.54 V below the p-well.
+     - breaks no forward bias
+     - Three weak park NMOS, driven through a VBB-to-VDD level shifter, tie
+       the three nodes to VBB while the pump is stopped. From -1.0 V with a
+       1.5 us rise the largest forward voltage fell from 684 mV to 27 to
+       52 mV.
+     - pump_neg bench fwd_parked_mv at every corner, and recover bench
+       fwd_mv watching the same nodes. Exists. Met in the pump bench. The
+       recover bench still shows 238 mV at tt on the branches above ground,
+       listed.
+   * - T2
+     - At rate 001 the switches are released before the last branch ramp
+       ends, so at ff_hot branch_a goes 530 mV below VBB.
+     - breaks no forward bias
+     - The stop delay starts when the pump's own phase chain goes quiet, so
+       the switches stay live until after the last ramp at any rate and
+       phase.
+     - pump_neg bench fwd_stop_mv, stopped at rate 001 at six phases of the
+       real pump clock, at every corner. Exists. Met at tt and ff_hot
+       (83 mV), 171 mV at ss_cold through the T3 edge, listed.
+   * - T3
+     - In steady pumping at -0.45 V at ss_cold, branch_b goes 138 to 174 mV
+       below VBB, so the start-up kicks are not the whole cause.
+     - breaks no forward bias
+     - Cause traced to the opening kick of transfer switch nb onto a floating
+       branch while restore switch pb closes too slowly at ss and -40 C.
+       The pump clock's duty cycle is now 50%, which removed a 290 mV case at
+       tt. Larger cancel capacitors met this case but broke start-up, and
+       were taken out.
+     - pump_neg bench fwd_steady_mv (rates 111 and 001 with the real clock)
+       and fwd_deep_mv (-1.0 V) at every corner. Exists. Met at tt and ff_hot,
+       201 mV at ss_cold, listed.
+   * - C1
+     - The pump clock's rates hold only while the resistor corner follows the
+       MOS corner. Slow and cold MOS with low R and C runs 20 to 44% fast,
+       fast and hot MOS at low supply with high R and C runs below the 13 MHz
+       floor.
+     - blocks a corner in use
+     - Not mended. Three references were tried (doc/failures.rst). The
+       clock's duty cycle and its stop were mended on the way.
+     - signoff/crossings.toml pump_clock rows at five crossings, run in CI,
+       and make crossings. Exists. Listed.
+   * - C2
+     - The return pump's step at -1.0 V is 0.92% at ss_cold_rc_low, under the
+       1.0% of its row, because the restore switch leaves the share
+       capacitor at -136 mV.
+     - slows recovery
+     - Not mended. Wider restore switches lifted the well above ground.
+     - signoff/crossings.toml pump_ret_step_deep. Exists. Listed.
+   * - L1
+     - The drawn ring carries 3.3 to 4.3 fF of wiring on each stage output
+       against the 2 fF estimate, so it ran at 110 counts at tt.
+     - misses PCODE of 128
+     - NMOS stack widened from 0.42 to 0.59 um, giving 128.6 counts at tt
+       on the extracted ring. Every stage is drawn alike in two rows with a
+       dummy at each end, and the fold and return wires add at most 1 fF.
+     - signoff/ring.toml (DRC, LVS, ring_drop on the extracted ring) and
+       every bench of signoff/junwell.toml on the extracted ring. Exists.

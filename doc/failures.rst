@@ -17,8 +17,9 @@ Two-high stack too weak in body effect
    20.3% at ss_cold and 14.0% at ff_hot.
 
 More counts per volt than the plan's loop budget
-   The stacked ring gives about 24 counts per volt near lock (tuning bench,
-   every corner), where the plan budgets 15. Each pump cycle therefore moves
+   The stacked schematic ring gave about 24 counts per volt near lock (tuning
+   bench, every corner), where the plan budgets 15. The extracted ring gives
+   18.9 to 21.8. Each pump cycle therefore moves
    the count about 1.6 times further than the budget assumes. The ring was
    kept, because the drop meets the 15% stretch row at tt and ss_cold, and
    the lock benches of 2026-12-22 settle with a late error of 1, 0 and 1
@@ -32,6 +33,28 @@ Ring benches without the output wire
    mismatch and start-up benches left it out, so their ring ran 2% fast.
    Fix: those benches load the ring output as the macro does. The tuning
    bench at tt then gave 160.17 MHz, or 128.1 counts.
+
+Drawn wiring much heavier than its estimate
+   The first extracted ring ran at 137.6 MHz (110 counts) at tt in the tuning
+   bench. Each drawn stage output carries 3.3 to 4.3 fF of wiring against the
+   2 fF of the estimate, which also left out diffusion and coupling. Narrower
+   pull-ups (W = 0.7 um) gave 136.9 MHz. Fix: the NMOS stack is 0.59 um wide
+   in place of 0.42 um. NMOS of 0.60 um gave 161.9 MHz (129.5 counts), just
+   outside 1.5 counts, and 0.59 um gave 160.72 MHz (128.6 counts). The
+   schematic without wire estimates now runs 30% fast (208.7 MHz at tt), so
+   only the extracted ring stands for the macro.
+
+Local interconnect short of the gate contacts
+   The first DRC run of the drawn ring failed li.5, with 34 errors in
+   KLayout's deck and 68 in Magic's rules. The local interconnect pads were
+   exactly as wide as the poly contacts. Fix: each pad reaches 0.08 um past
+   its contact on one side in each direction. DRC was then clean in both.
+
+Ring rows counted as schematic through the buffer
+   The first signoff/ring.toml ran its rows through the tuning bench, whose
+   buffer stays schematic, so signoff judged the extracted ring's figures as
+   met on the schematic only. Fix: the ring's own row runs bench/ring_drop.sp,
+   where a kit inverter loads the ring as the buffer's first stage does.
 
 Pump clock
 ----------
@@ -64,9 +87,71 @@ Resistor corner against the MOS corner
    resistor moves with the MOS corner. With the resistor and capacitor corner
    opposite to the MOS corner it misses. Slow and cold MOS with low R and C
    gave 21.6, 40.4 and 57.5 MHz, over the +20% band at 001 and 011. Fast and
-   hot MOS with high R and C gave 10.2, 22.5 and 36.3 MHz, below the 13 MHz
-   floor. These crossings were run by hand outside CI and stay listed in
-   signoff/pending.
+   hot MOS with high R and C gave 10.6, 23.7 and 38.2 MHz, below the 13 MHz
+   floor (make crossings on the committed design of 2026-12-22). Three
+   attempts followed.
+
+   1. A resistor in series with a PMOS diode as the reference gave only 0.16
+      to 0.33 of the current needed at ss_cold, against the 0.79 to 1.42 that
+      the corners need.
+   2. Runs with an ideal bias current showed that the starved ring alone gives
+      24.0 MHz at ss_cold and 13.6 MHz at ff_hot for the same 2 uA, so a
+      reference must track the ring's own delay. The res_high_po sheet spread
+      (+-14%) and its temperature coefficient give an effective resistance
+      range of 1.42 to 1, wider than the 1.385 to 1 of the rate-001 band, and
+      the MIM's spread of +-13 to 15% on a 10 um plate is no tighter.
+   3. Longer mirror diodes moved the corner profile strongly (tt 19.3 MHz
+      against ss_cold 14.0 MHz, and ss_cold 11.0 MHz once re-centred at tt),
+      so they were not kept.
+
+   The misses stay rows of signoff/crossings.toml and are listed in
+   signoff/pending with their figures. A reference that follows the starved
+   ring's delay is the next step.
+
+High phase longer than the low phase
+   The starved ring's tap gave a high phase of 61 to 68% of the period at
+   ss_cold and ff_hot. At rate 111 at tt the low phase was 5.9 ns, shorter
+   than a branch ramp of the negative pump, which then reached 290 mV above
+   ground (pump_neg bench at tt). Fix: the ring runs at twice the output rate
+   into a kit toggle flop, so each output phase is one whole ring period. The
+   duty cycle is now 49.7 to 50.1% at every corner and crossing.
+
+Divider powered up high
+   The first divider rested high after power-up and gave one output edge at
+   rate 000 (idle_edges = 1 at tt). Fix: the divider is reset about 400 ns
+   after rate0 falls, through a 167 fF MIM discharged at about 0.4 uA.
+
+First periods short after enable
+   With the divider, the first periods after enable ran 16% short at tt,
+   because the ring's first edges kicked both starve gates by about 7 mV for
+   some 50 ns. Fix: a 460 fF MIM holds each starve gate.
+
+Runts when the rate falls mid-edge
+   Gating the ring with rate0 or the output alone left partial edges on the
+   tap, which clocked the divider into runts of 28.6% of a high phase at
+   ff_hot_low_supply and 70.9% at sf. Fix: rate0 is sampled as the output
+   falls, and the ring runs while rate0, that sample or the output is high.
+   It is therefore gated only just after an edge that left the output low.
+   The shortest last pulse is now 97.7% or more of a settled high phase.
+
+Rates compressed at ss_cold
+   With minimum inner devices the divided clock gave 25.9 MHz at 011 and
+   36.7 MHz at 111 at ss_cold, because the inner devices' own delay grew
+   beside the starved edge at the fast rate. Fix: the inner devices are
+   0.84 um wide. A three-stage starved ring settled at mid-rail and was not
+   used.
+
+Power and mismatch of the divided clock
+   The divided clock drew 60 uW at ff_hot with bias diodes of the starve
+   devices' size. Halving the diodes gave 54.5 uW, still over the 50 uW row,
+   and doubled the spread of rate 001 in the 30-sample mismatch run at tt
+   from 8.7% to 13.9% sigma/mean. Diodes of the same size fed at twice the
+   current gave 75.6 uW at ff_hot and ran 37% fast at tt. Diodes of four
+   times the area at the same W/L gave 8.75% but ran 25% fast, and once
+   re-centred fell to 11.0 MHz at ss_cold. The kept design makes the
+   reference diode and the three legs four times larger in area, which gives
+   11.4% at rate 001 at the same corners, and the power row stays listed at
+   54.8 uW at ff_hot. The committed design before the divider gave 9.1%.
 
 Well junction
 -------------
@@ -132,6 +217,53 @@ Stop delay that also delayed the start
    lets the delayed enable rise in a few nanoseconds, and only the long NMOS
    delays its fall. The steps returned to 5.7 to 8.0 mV a cycle.
 
+Switches released before the last ramp ended
+   At rate 001 the pump clock's last high phase lasted up to about 30 ns
+   after EN fell, while the switches were released 32 to 37 ns after it. At
+   ff_hot, with EN 0.3 ns after a clock rise, branch_a went 530 mV below VBB
+   (a run of the pumps alone with the real pump clock). Fix: the stop delay
+   now starts when the pump's own phase chain goes quiet (a NOR of EN and two
+   taps of the chain), not when EN falls. The pump bench stops the pump at
+   rate 001 at six phases of the real clock (fwd_stop_mv), 82 to 83 mV at tt
+   and ff_hot.
+
+Stopped pump left below a rising well
+   When the pump stopped, branch_a, gate_na and gate_nb floated at the well
+   level of that moment. A later rise of VBB left them below it, and a stop
+   at -1.0 V followed by a rise with a 1.5 us time constant gave 684 mV at tt
+   (pump bench, fwd_parked_mv, before the fix). Fix: a static level shifter
+   (VBB to VDD, as in the return pump's clamp) drives three weak park NMOS of
+   about 100 kohm that tie these nodes to VBB while the pump is stopped. The
+   same run gives 27 to 52 mV. Branch_b is not parked, because parking it
+   raised the start-up figure at ff_hot from 98 to 118 mV.
+
+Restart from the parked state
+   After parking, the first clock pulse of a restart closed branch_a's
+   transfer switch while branch_a sat on the well, and the branch went 187 to
+   275 mV below VBB at ss_cold. Fix: a kit flip-flop keeps branch_a's
+   transfer switch open until the first clock pulse after a start.
+
+Clock pulses through the stopped clock gate
+   With a 500 ps largest time step, ngspice passed pulses through the kit's
+   clock gate while its enable was low, and the gated pump kicked branch_b
+   by 516 mV. Fix: the pump bench runs with a 100 ps largest time step, as
+   the whole-circuit benches do.
+
+Branch_b at ss_cold in steady pumping
+   At ss_cold in steady pumping at -0.45 V with the real pump clock at rate
+   111, branch_b goes 201 mV below VBB (pump bench, fwd_steady_mv). A run of
+   the original pump at that corner traced the edge. As the clock falls,
+   transfer switch nb opens with a kick of about 80 mV, and restore switch pb
+   closes. While gate_pb falls from -0.5 to -1.27 V, branch_b drops from
+   -0.39 to -0.63 V against a VBB of -0.47 V, because the switch conducts only
+   near -1.2 V at ss and -40 C. Branch_b floats with its flying capacitor,
+   whose slow driver does not hold the bottom plate, so the kick lands on
+   about 15 fF. The 3 fF cancel capacitor's edge arrives about 0.3 ns late.
+   Cancel capacitors of 5.8 fF brought steady pumping to 75 to 81 mV at every
+   corner, but raised the start-up figure to 192 to 207 mV at ff_hot and
+   435 mV at ss_cold, so the 2.9 fF capacitors stay. The stop and the -1.0 V
+   runs (fwd_stop_mv, fwd_deep_mv) meet the same edge. The rows stay listed.
+
 Return pump
 -----------
 
@@ -151,6 +283,31 @@ Bench held the well against the clamp
    run had left the bench switch that holds the start level closed. Fix: the
    clamp run releases the well before the clamp closes. The clamp then brought
    -1.0 V within 10 mV of ground in 183 to 192 ns.
+
+Deep step of the return pump at slow, cold, low capacitance
+   At the crossing ss_cold_rc_low (ss, 1.71 V, -40 C, low R and C) the step
+   at -1.0 V was 0.924% a cycle against the row's 1.0% (make crossings on
+   the committed design of 2026-12-22). A probe of the same run showed the
+   cause. The share capacitor was restored only to -136 mV within the half
+   period, because the PMOS restore switch (W = 2 um, gate coupled to
+   -1.41 V) has about 0.25 V of overdrive at ss and -40 C. Three attempts
+   were run at that crossing, with the bench's 50 MHz clock.
+
+   1. Wider transfer switches (W = 3 um) with 40 fF coupling. The deep step
+      stayed at 0.930%, so the transfer side is not the cause.
+   2. Restore switches of W = 4 um with 32 fF coupling. The deep step rose to
+      1.11%, but the well rose to +4.2 to +7.3 mV from -20 mV at every
+      corner and crossing, and the step at -0.05 V reached 1.64% at ss_cold.
+      The restore gate's rising edge kicks the share node up through the
+      overlap capacitance, and that charge goes into the well.
+   3. Restore switches of W = 3 um with a slower rising gate (drive PMOS of
+      L = 1.5 um). The deep step was 1.09%, and the well still rose to +1.3
+      to +2.4 mV.
+
+   Each attempt traded the row that keeps the well below ground against the
+   deep step, so the committed sizes stay. The case is a row of
+   signoff/crossings.toml and stays listed with its figure. A cancel
+   capacitor on the share node, as in the negative pump, is the next step.
 
 Controller co-simulation
 ------------------------

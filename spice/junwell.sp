@@ -47,6 +47,8 @@ cw_rate2 rate2 vss 5f
 
 * Measure the process with the replica ring
 xring ring_en ring_out vbb vdd vss ring
+* The ring's p-well junction to its deep n-well has no drawn device in the ring cell.
+xring_well vbb vdd well_junction area=400 perim=90
 xring_buf ring_out ring_clk vdd vss ring_buf
 cw_ring_out ring_out vss 3f
 cw_ring_clk ring_clk vss 5f

@@ -4,62 +4,96 @@
 
 * Set reference current by resistor into NMOS diode
 * The current falls at slow corners where the ring at a fixed current runs fast, and rises
-* at fast hot corners where it runs slow, so the frequency holds over corners.
-xrref vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=695 ; 1.7 uA at tt
-xnref1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit mirror device
-xnref2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnref3 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* at fast hot corners where it runs slow, so the frequency holds over corners. It holds only
+* while the resistor corner follows the MOS corner.
+xrref vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=1060 ; 1.1 uA at tt, for 15 MHz
+xnref1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one leg unit, large because the leg-to-diode match sets the rate-001 spread
 
 * Sum thermometer legs
 * Keep the slow leg on at 000 so that the bias is live when the ring starts. Every leg is one
 * unit device, because narrow devices shift their threshold by a different amount at each corner.
-xleg0 pbias nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleg1 leg1 nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg0 pbias nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit leg
+xleg1 leg1 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitch1 pbias rate1 leg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; switch, no current limit
-xleg2 leg2 nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg2 leg2 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitch2 pbias rate2 leg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Mirror legs into starve gates
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same size as starve PMOS
-xpcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same size as starve NMOS
+xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the starve PMOS, to save power
+xpcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the diode
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the starve NMOS by length, for the half current
+
+* Hold starve gates against ring kicks
+* Without these the first edges after enable pull both gates by about 7 mV for some 50 ns,
+* and the first periods run 16% short.
+xhold_p pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 460 fF, kick under 1 mV
+xhold_n nbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 460 fF
 
 * Gate ring with starved NAND
+* The inner devices are twice minimum width, so that their own delay stays small beside
+* the starved edge at the fast rate and slow corner.
 xps0 top0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, for output resistance
-xpa0 ring0 ring4 top0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, for low load
-xpb0 ring0 rate0 top0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna0 ring0 ring4 stack0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb0 stack0 rate0 bottom0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa0 ring0 ring4 top0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb0 ring0 run top0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna0 ring0 ring4 stack0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb0 stack0 run bottom0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xns0 bottom0 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, for output resistance
 
 * Starve four inverters
 xps1 top1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpi1 ring1 ring0 top1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xni1 ring1 ring0 bottom1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi1 ring1 ring0 top1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni1 ring1 ring0 bottom1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xns1 bottom1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xps2 top2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpi2 ring2 ring1 top2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xni2 ring2 ring1 bottom2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi2 ring2 ring1 top2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni2 ring2 ring1 bottom2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xns2 bottom2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xps3 top3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpi3 ring3 ring2 top3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xni3 ring3 ring2 bottom3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi3 ring3 ring2 top3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni3 ring3 ring2 bottom3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xns3 bottom3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xps4 top4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpi4 ring4 ring3 top4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xni4 ring4 ring3 bottom4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi4 ring4 ring3 top4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xni4 ring4 ring3 bottom4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xns4 bottom4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Square up output
-* Tap ring3, which is low at 000, so that the output rests low. The first inverter is long
-* to limit the crowbar current of the slow ring edges.
+* Square up ring tap
+* Tap ring3, which rests low, so that gating the ring never makes a rising clock edge. The
+* first inverter is long to limit the crowbar current of the slow ring edges.
 xpo1 square ring3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xno1 square ring3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpo2 out square vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives two NAND inputs and wire
-xno2 out square vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpo2 clock square vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives the flop clock pin
+xno2 clock square vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Divide by two for a square output
+* The ring runs at twice the output rate, and each output phase lasts one whole ring period.
+xdivide clock out_n armed vss vss vdd vdd out out_n sky130_fd_sc_hd__dfrbp_1
+
+* Stop the ring only just after a falling output edge
+* The rate is sampled as the output falls, and the ring runs on while the rate, that sample
+* or the output is high. It is therefore gated only right after a clock edge that left the
+* output low, when the gate forces ring0 high as the ring itself would. Gating at any other
+* phase can leave a partial edge on ring3 that clocks the divider into a runt.
+xsample out_n rate0 armed vss vss vdd vdd sampled sky130_fd_sc_hd__dfrtp_1
+xrun rate0 sampled out vss vss vdd vdd run sky130_fd_sc_hd__or3_1
+
+* Clear the divider after a long stop
+* The divider is reset about 400 ns after rate0 falls at tt, long after the last high phase
+* has ended, so that it always rests low. The reset is released within a nanosecond of rate0.
+xpr rate0_n rate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnr rate0_n rate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xph hold rate0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; charges the hold node at once
+xnh hold rate0_n drain_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnh1 drain_h nref stack_h vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units in series, about 0.4 uA
+xnh2 stack_h nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_c hold vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 167 fF, sets the clear delay
+xpa armed_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, limits crowbar on the slow ramp
+xna armed_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Add wire loads
 * The period depends on the charge that the top and bottom nodes hold between edges, so
@@ -86,5 +120,12 @@ cw_ring2 ring2 vss 2f ; estimated wire
 cw_ring3 ring3 vss 2f ; estimated wire
 cw_ring4 ring4 vss 2f ; estimated wire
 cw_square square vss 1f ; estimated wire
+cw_clock clock vss 1f ; estimated wire
+cw_out_n out_n vss 1f ; estimated wire
+cw_run run vss 2f ; estimated wire
+cw_sampled sampled vss 1f ; estimated wire
+cw_rate0_n rate0_n vss 1f ; estimated wire
+cw_armed_n armed_n vss 1f ; estimated wire
+cw_armed armed vss 2f ; estimated wire
 
 .ends pump_clk

@@ -3,17 +3,24 @@
 .subckt pump_neg clk en vbb vdd vss
 
 * Delay enable for ordered start and stop
-* The clock starts after the switches are live and stops before they are released. The
-* switches stay live for about 35 ns after EN falls at tt, longer than the last branch ramp,
-* so that no branch edge meets two open switches.
-xenable_n en vss vss vdd vdd enable_n sky130_fd_sc_hd__inv_1
-xhold_p enable_slow enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rises in a few ns
-xhold_n enable_slow enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, falls in about 35 ns
+* The switches go live a few nanoseconds after EN rises, once the park devices are off, and
+* the clock starts with them. They are released about 35 ns at tt after the gated chain has
+* fallen quiet, so that the last branch ramp ends under closed switches at any rate and at
+* any phase of the clock when EN falls.
+xidle en phase0 phase2 vss vss vdd vdd idle sky130_fd_sc_hd__nor3_1
+xhold_p enable_slow idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rises in a few ns
+xhold_n enable_slow idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, falls in about 35 ns
 xhold_c enable_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 98 fF, sets the stop delay
 xenable_late enable_slow vss vss vdd vdd enable_late sky130_fd_sc_hd__buf_1
 xenable_clock en enable_late vss vss vdd vdd enable_clock sky130_fd_sc_hd__and2_1
-xenable_switch en enable_late vss vss vdd vdd enable_switch sky130_fd_sc_hd__or2_1
-xenable_switch_n enable_switch vss vss vdd vdd enable_switch_n sky130_fd_sc_hd__inv_1
+xpark en enable_late vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
+xpark_n park vss vss vdd vdd park_n sky130_fd_sc_hd__inv_1
+
+* Start with the first clock pulse
+* The stopped pump rests as after a rising clock edge, with branch_a on the well. Branch_a's
+* transfer switch therefore closes only after the first pulse, as in steady pumping, and
+* never while branch_a still sits on the well.
+xstarted phase1 vdd enable_late vss vss vdd vdd started started_n sky130_fd_sc_hd__dfrbp_1
 
 * Gate the clock and tap it twice
 * The kit's clock gate takes the enable only while the clock is low, so no pulse is ever
@@ -28,9 +35,9 @@ xphase2_n phase2 vss vss vdd vdd phase2_n sky130_fd_sc_hd__inv_1
 * Order the switches around each branch edge
 * A switch closes one delay before its branch moves and opens one delay after the branch
 * settles. The transfer switch of a branch and its restore switch never overlap.
-xrestore_a_n phase0 phase1 enable_switch vss vss vdd vdd restore_a_n sky130_fd_sc_hd__nand3_1
+xrestore_a_n phase0 phase1 enable_late vss vss vdd vdd restore_a_n sky130_fd_sc_hd__nand3_1
 xtransfer_b restore_a_n vss vss vdd vdd transfer_b sky130_fd_sc_hd__inv_1
-xtransfer_a phase0 phase1 enable_switch_n vss vss vdd vdd transfer_a sky130_fd_sc_hd__nor3_1
+xtransfer_a phase0 phase1 started_n vss vss vdd vdd transfer_a sky130_fd_sc_hd__nor3_1
 xrestore_b_n transfer_a vss vss vdd vdd restore_b_n sky130_fd_sc_hd__inv_1
 
 * Slow the switch gate edges
@@ -99,7 +106,24 @@ xswitch_pb branch_b gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.
 xswitch_na branch_a gate_na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as wide as the restore switch
 xswitch_nb branch_b gate_nb vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* Shift park command to VBB and VDD
+* The latch toggles at each start and stop and is static in between, so the parked nodes
+* follow the well however fast it moves.
+xshift_p park_gate park_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overpowers the latch NMOS
+xshift_pn park_gate_n park vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; thick, sees VDD - VBB
+xshift_n park_gate park_gate_n vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, long
+xshift_nn park_gate_n park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Park the stopped pump on the well
+* The pump stops with the clock low and all four switches open, branch_a on the well and
+* branch_b near ground. Weak switches then tie branch_a and both transfer gates to VBB, so
+* that no n+ node is left below a well that rises. Branch_b is left alone, because a branch_b
+* parked on the well takes a kick below it at the first pulse after the next start.
+xpark_a branch_a park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 100 kohm, follows 3 mV/ns
+xpark_na gate_na park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_nb gate_nb park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Model the isolated p-well
-xwell vbb vdd well_junction area=60 perim=32 ; transfer and restore NMOS with spacing
+xwell vbb vdd well_junction area=70 perim=36 ; transfer, restore, park and latch NMOS with spacing
 
 .ends pump_neg

@@ -35,9 +35,9 @@ SystemVerilog, which runs inside ngspice through d_cosim and Icarus Verilog.
 
 | block | file | job |
 |---|---|---|
-| replica ring | spice/ring.sp | 13 stacked-NMOS NAND stages in the p-well on VBB |
+| replica ring | spice/ring.sp, layout/ring.py | 13 stacked-NMOS NAND stages in the p-well on VBB, drawn and extracted |
 | ring buffer | spice/ring_buf.sp | two inverters that restore the ring edge for the counter |
-| pump clock | spice/pump_clk.sp | current-starved ring at 15, 33 and 50 MHz |
+| pump clock | spice/pump_clk.sp | current-starved ring divided by two, at 15, 33 and 50 MHz with a 50% duty cycle |
 | negative pump | spice/pump_neg.sp | one-stage Dickson with charge-transfer switches |
 | return pump | spice/pump_ret.sp | switched capacitor toward ground and the zero clamp |
 | well junction | spice/well_junction.sp | the kit's p-well to deep n-well junction without its series resistance |
@@ -92,10 +92,12 @@ ended in SIGNOFF OPEN both times, with the same figures.
 
 ## Use
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13, GNU
-make, Python 3 and the sign-off command `signoff`, which this project needs and does not
-contain. Only a final line of SIGNOFF PASS from `signoff run` means that the design is signed
-off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13,
+Magic, Netgen, KLayout with its Python module, GNU make, Python 3 and the sign-off command
+`signoff`, which this project needs and does not contain. Set `PYTHON_EXE` to a Python that
+imports `klayout.db`. Only a final line of SIGNOFF PASS from `signoff run` means that the
+design is signed off. SIGNOFF OPEN means that every failing item is listed in
+signoff/pending.
 
 To run the lock at the typical corner and draw VBB and the ring count against time into
 doc/lock_tt.png:
@@ -104,11 +106,25 @@ doc/lock_tt.png:
 make lock-plot
 ```
 
-To build the controller, run the tests and run the sign-off on every configuration, then print
-the open items:
+The plot is drawn and every row is printed even when a row of the lock bench misses.
+
+To build the controller and the ring layout, run the tests and run the sign-off on every
+configuration in signoff/, then print the open items:
 
 ```
 make test
 ```
+
+| command | what it does |
+|---|---|
+| `make layout` | writes build/layout/ring.gds from layout/ring.py |
+| `make layout-plot` | draws doc/ring_layout.png from that layout |
+| `make crossings` | runs the block benches at the crossings and writes doc/crossings_table.rst |
+
+| configuration | what it holds |
+|---|---|
+| signoff/junwell.toml | every locked row and the project's own rows at tt, ss_cold and ff_hot, with the extracted ring |
+| signoff/ring.toml | DRC, LVS and the drop of the drawn ring alone |
+| signoff/crossings.toml | the block benches at the crossings of the specification's ranges |
 
 `.ci/run` installs what the tests need and runs `make test` from a clean tree.
