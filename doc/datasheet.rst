@@ -7,8 +7,10 @@ K/64 of its zero-bias rate. The zero-bias count is reported as the process code 
 firmware can read to trim bias currents. The ring is 13 NAND stages with a three-high stack of
 nfet_01v8 in the p-well, so the well voltage tunes the pull-down of every stage.
 
-Every figure in this document comes from ngspice on the schematic with estimated wire loads,
-and each table names the run that made it. No block is drawn yet.
+The ring is drawn, and every figure that involves it comes from its extracted netlist
+(capacitance only). The pump clock, both pumps, the ring buffer and the controller's output
+buffers are simulated as schematics with estimated wire loads. Unless a table says otherwise,
+the figures come from the CI run of commit 009b1e9 on a clean clone (`.ci/run`, 2026-12-22), which ran `signoff run` on every configuration in signoff/.
 
 Pins
 ----
@@ -103,17 +105,17 @@ Lock at the typical corner
 
 .. image:: lock_tt.png
 
-The plot is the lock bench at tt, K = 60, drawn by `make lock-plot` from the run of
-2026-12-22. The count reaches the target 3.07 us after EN and stays within 1 count of it. The
-return pump runs twice at 15 MHz near 4.5 us, where the count read 2 below target.
+The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by `make lock-plot`
+on a clean clone of commit 009b1e9. PCODE is 129 and the target
+120. The count settles within 2 counts of the target
+3.07 us after EN, and LOCK rises at
+3.97 us.
 
 Results
 -------
 
-All figures come from `signoff sim signoff/junwell.toml` at each corner on 2026-12-22, on
-the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C), ss_cold (1.71 V,
--40 C, high R and C) and ff_hot (1.89 V, 85 C, low R and C). The hold row runs at 85 C at each
-corner.
+The corners are tt (1.8 V, 25 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V,
+85 C, low R and C). The hold row runs at 85 C at each corner.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -126,7 +128,7 @@ corner.
    * - lock, late error, K = 60
      - at most 2 counts
      - 1
-     - 0
+     - 1
      - 1
    * - lock time
      - at most 8 us (stretch 5 us)
@@ -135,82 +137,121 @@ corner.
      - 3.07 us
    * - tuning, drop at -1.0 V
      - at least 8% (stretch 15%)
-     - 16.9%
-     - 20.3%
-     - 14.0%
-   * - matching, sigma/mean of f0
+     - 15.5%
+     - 17.5%
+     - 13.4%
+   * - matching, sigma/mean of f0, 30 samples
      - at most 1.0%
-     - 0.50%
-     -
-     -
+     - 0.32%
+     - 
+     - 
    * - hold, droop in 10 us
      - at most 20 mV
      - 5.1 mV
-     - 5.0 mV
-     - 5.2 mV
+     - 5.1 mV
+     - 5.3 mV
    * - power during calibration
      - at most 0.5 mW at tt
-     - 0.116 mW
-     - 0.080 mW
-     - 0.166 mW
+     - 0.145 mW
+     - 0.104 mW
+     - 0.197 mW
    * - ring start-up
      - at most 50 ns
      - 12.6 ns
-     - 16.1 ns
-     - 9.9 ns
+     - 15.5 ns
+     - 10.3 ns
    * - pump clock start-up
      - at most 200 ns
-     - 84.1 ns
-     - 86.2 ns
-     - 96.0 ns
+     - 78.5 ns
+     - 84.5 ns
+     - 84.6 ns
    * - agreement, model against transistors
      - within 2 counts at tt
      - not built
-     -
-     -
+     - 
+     - 
 
 The stretch tuning range of 15% is missed at ff_hot. The agreement row waits for the loop
 model.
 
-.. list-table:: Ring and loop
+Replica ring
+------------
+
+.. image:: ring_layout.png
+
+The drawn ring is 33.33 um by 15.17 um. Its thirteen stages sit in two rows, stages 1 to 7
+from left to right and 8 to 13 back, each row with a dummy stage at both ends, in one deep
+n-well ringed by n-well on VDD and a substrate tap ring on VSS. signoff/ring.toml finds zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match. The
+schematic has no wire estimates, so it runs about 30% faster than the drawn ring, and only
+the extracted ring stands for the macro.
+
+.. list-table:: Ring, extracted and schematic
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - ring at zero bias, f0
-     - 160.2 MHz
-     - 125.6 MHz
-     - 203.9 MHz
-   * - ring at -1.0 V
-     - 133.2 MHz
-     - 100.2 MHz
-     - 175.4 MHz
-   * - counts per volt near lock
-     - 22.5
-     - 21.3
-     - 23.6
-   * - f0 x 800 ns from the tuning bench
-     - 128.1
-     - 100.5
-     - 163.1
+   * - f0, extracted
+     - 160.72 MHz
+     - 130.53 MHz
+     - 196.30 MHz
+   * - f0, schematic
+     - 208.68 MHz
+     - 169.64 MHz
+     - 254.45 MHz
+   * - f at -1.0 V, extracted
+     - 135.82 MHz
+     - 107.65 MHz
+     - 170.04 MHz
+   * - f at -1.0 V, schematic
+     - 178.34 MHz
+     - 141.69 MHz
+     - 222.47 MHz
+   * - drop, extracted
+     - 15.5%
+     - 17.5%
+     - 13.4%
+   * - drop, schematic
+     - 14.5%
+     - 16.5%
+     - 12.6%
+   * - counts per volt near lock, extracted
+     - 20.6
+     - 18.9
+     - 21.8
+   * - f0 x 800 ns, extracted
+     - 128.6
+     - 104.4
+     - 157.0
    * - PCODE from the lock bench
-     - 128
-     - 100
-     - 163
+     - 129
+     - 104
+     - 156
    * - target, K = 60
      - 120
-     - 93
-     - 152
+     - 97
+     - 146
    * - VBB at lock
-     - -0.287 V
-     - -0.314 V
-     - -0.391 V
-   * - ring power
-     - 0.101 mW
-     - 0.072 mW
-     - 0.146 mW
+     - -0.393 V
+     - -0.410 V
+     - -0.489 V
+   * - ring power, extracted
+     - 0.130 mW
+     - 0.096 mW
+     - 0.179 mW
+
+The extracted columns come from the tuning bench in the CI run of commit 009b1e9 on a clean clone (`.ci/run`, 2026-12-22). The schematic columns come from
+`signoff sim signoff/junwell.toml tuning --schematic` at each corner on the same netlist,
+2026-12-22.
+
+Pump clock
+----------
+
+The pump clock is a current-starved ring running at twice the output rate into a kit toggle
+flop, so that each output phase is one whole ring period. When the rate goes to 000 it
+finishes its high phase and stops low.
 
 .. list-table:: Pump clock
    :header-rows: 1
@@ -222,29 +263,57 @@ model.
      - ff_hot
    * - rate 001
      - 13 to 18 MHz
-     - 16.3 MHz
-     - 16.7 MHz
-     - 13.8 MHz
+     - 15.4 MHz
+     - 14.6 MHz
+     - 14.0 MHz
    * - rate 011
      - 26.4 to 39.6 MHz
-     - 35.6 MHz
-     - 31.6 MHz
-     - 31.0 MHz
+     - 35.8 MHz
+     - 30.3 MHz
+     - 34.6 MHz
    * - rate 111
      - 40 to 60 MHz
-     - 56.3 MHz
-     - 45.3 MHz
-     - 50.1 MHz
+     - 57.7 MHz
+     - 45.5 MHz
+     - 58.4 MHz
+   * - duty cycle at 001, 011 and 111
+     - 45 to 55%
+     - 50.0, 50.0, 50.0%
+     - 50.1, 50.1, 50.1%
+     - 49.9, 49.9, 49.8%
+   * - shortest last pulse at a stop
+     - at least 90% of a high phase
+     - 98.4%
+     - 98.6%
+     - 98.1%
    * - first period error
      - within 5%
-     - -0.89%
-     - -1.20%
-     - -0.44%
+     - -1.69%
+     - -1.31%
+     - -1.75%
    * - power at rate 111
      - at most 50 uW
-     - 16.8 uW
-     - 11.5 uW
-     - 23.0 uW
+     - 39.4 uW
+     - 26.5 uW
+     - 54.8 uW
+   * - sigma/mean of rate 001, 30 samples
+     - at most 11.6%
+     - 11.57%
+     - 
+     - 
+
+At tt the 30 mismatch samples give sigma/mean of 8.9% at rate 011 and
+7.0% at rate 111. The bound of 11.6% at rate 001 keeps a clock 3 sigma fast
+under a move of 2 counts in one window, at the 6 mV step of the loop budget and the extracted
+ring's 20.6 counts per volt at tt. The figure meets it by a small margin. Read with the largest
+step (7.8 mV) and the steepest slope (21.8 counts per volt at ff_hot), the loop budget is
+already exceeded by a rate-001 clock at 14.7 MHz, which signoff/pending lists for the loop
+model. The power row is missed at ff_hot, where the clock runs at
+58 MHz. The rates miss their bands where the resistor and capacitor corner is opposite to the
+MOS corner (doc/crossings.rst).
+
+Negative pump
+-------------
 
 .. list-table:: Negative pump, into 20 pF
    :header-rows: 1
@@ -256,7 +325,7 @@ model.
      - ff_hot
    * - open-circuit level
      - -1.8 to -1.2 V
-     - -1.33 V
+     - -1.32 V
      - -1.30 V
      - -1.36 V
    * - step per cycle at -0.2 V
@@ -266,19 +335,46 @@ model.
      - 7.3 mV
    * - step per cycle at -0.45 V
      - 4.2 to 7.8 mV
-     - 5.7 mV
+     - 5.6 mV
      - 5.1 mV
      - 5.8 mV
-   * - largest junction forward voltage
+   * - forward voltage from a start at 0 V
      - at most 100 mV
-     - 190 mV
-     - 248 mV
-     - 87 mV
+     - 194 mV
+     - 234 mV
+     - 98 mV
+   * - forward voltage in steady pumping at -0.45 V
+     - at most 100 mV
+     - 153 mV
+     - 201 mV
+     - 93 mV
+   * - forward voltage at a stop at rate 001
+     - at most 100 mV
+     - 83 mV
+     - 171 mV
+     - 83 mV
+   * - forward voltage while parked and the well rises
+     - at most 100 mV
+     - 34 mV
+     - 27 mV
+     - 52 mV
+   * - forward voltage pumping at -1.0 V and its stop
+     - at most 100 mV
+     - 88 mV
+     - 197 mV
+     - 90 mV
    * - power at 50 MHz
      - at most 60 uW
-     - 43.0 uW
-     - 37.8 uW
-     - 48.1 uW
+     - 44.7 uW
+     - 39.1 uW
+     - 49.7 uW
+
+A forward voltage is the largest of the voltages by which an n+ node in the pump's p-well
+falls below VBB or a p+ node in its n-well rises above VSS. The pump bench drives the pump with
+the real pump clock. While stopped, the pump parks its n+ nodes on VBB.
+
+Return pump
+-----------
 
 .. list-table:: Return pump and clamp
    :header-rows: 1
@@ -311,13 +407,16 @@ model.
    * - leakage of the stopped pump at -1.0 V
      - under 5 nA
      - 0.007 nA
-     - 0.005 nA
-     - 0.028 nA
+     - 0.006 nA
+     - 0.029 nA
    * - clamp, -1.0 V to within 10 mV of ground
-     -
+     - 
      - 186 ns
      - 183 ns
      - 192 ns
+
+Whole circuit
+-------------
 
 .. list-table:: Whole circuit, rows of the project
    :header-rows: 1
@@ -331,24 +430,35 @@ model.
      - at most 2 counts
      - 1
      - 2
-     - 1
+     - 2
    * - largest error seen during recovery
      - at least 4 counts
-     - 10
-     - 10
-     - 9
+     - 8
+     - 8
+     - 8
    * - highest VBB during recovery
      - at most 0 mV
-     - -278 mV
-     - -272 mV
-     - -397 mV
-   * - largest pump junction forward voltage
+     - -315 mV
+     - -302 mV
+     - -365 mV
+   * - pump junction forward voltage, lock
      - at most 100 mV
-     - 354 mV
-     - 252 mV
-     - 188 mV
+     - 239 mV
+     - 198 mV
+     - 162 mV
+   * - pump junction forward voltage, recovery
+     - at most 100 mV
+     - 238 mV
+     - 200 mV
+     - 170 mV
 
-The junction rows are not met. Switch gate kicks carry a pump branch past its rail while the
-well is near 0 V, and the negative pump stops at window ends. doc/failures.rst gives the three
-attempts, and signoff/pending lists both rows.
+Unmet rows
+----------
 
+The pump junction rows are not met. At tt and ss_cold the negative pump's branches pass their
+rails by up to 234 mV from a start at 0 V, through switch gate kicks while the well is near
+0 V. At ss_cold, in steady pumping, branch_b also falls below VBB when its transfer switch
+opens before the slow restore switch closes. In the whole circuit the two branches rise above
+ground on the p+ drains of their restore switches. doc/failures.rst gives the attempts, and
+signoff/pending lists each row with its figure. The pump clock's power at ff_hot, its rates at
+two crossings and the return pump's deep step at one crossing are listed there too.

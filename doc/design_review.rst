@@ -33,7 +33,7 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        NMOS gate is coupled up from VBB, so a closed transfer switch holds its
        branch at VBB. This replaces the plan's cross-coupled well pair, which
        lets the branch run a threshold below the well before it follows.
-     - pump_neg bench, fwd_mv from VBB = 0 V at every corner, and lock_fwd_mv
+     - pump_neg bench, fwd_mv from VBB = 0 V at every corner, and fwd_mv
        in the lock bench. Both exist. Not met at tt and ss_cold (see
        signoff/pending).
    * - R3
@@ -142,7 +142,7 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        The largest forward voltage fell from 350 to 183 mV at tt, short of
        100 mV (three attempts in the failure log).
      - pump_neg bench fwd_mv from the first edge at every corner, and
-       lock_fwd_mv in the lock bench from enable. Both exist. Still open.
+       fwd_mv in the lock bench from enable. Both exist. Still open.
    * - T1
      - The stopped negative pump leaves branch_a, gate_na and gate_nb floating
        at the well level of the stop. A later rise of VBB leaves these n+
@@ -176,8 +176,9 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        tt. Larger cancel capacitors met this case but broke start-up, and
        were taken out.
      - pump_neg bench fwd_steady_mv (rates 111 and 001 with the real clock)
-       and fwd_deep_mv (-1.0 V) at every corner. Exists. Met at tt and ff_hot,
-       201 mV at ss_cold, listed.
+       and fwd_deep_mv (-1.0 V) at every corner. Exists. The steady figure is
+       93 mV at ff_hot, 153 mV at tt and 201 mV at ss_cold, and the deep
+       figure is met at tt and ff_hot and 197 mV at ss_cold. Both listed.
    * - C1
      - The pump clock's rates hold only while the resistor corner follows the
        MOS corner. Slow and cold MOS with low R and C runs 20 to 44% fast,

@@ -60,35 +60,53 @@ SystemVerilog, which runs inside ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-The datasheet in doc/datasheet.rst gives every row, doc/run_times.rst gives the ngspice run
-times, doc/design_review.rst lists the review's cases with the runs that cover them, and
-doc/failures.rst records each design failure with its cause and fix.
+The datasheet in doc/datasheet.rst gives every row, doc/crossings.rst the block benches at the
+crossings of the specification's ranges, doc/run_times.rst the ngspice run times,
+doc/design_review.rst the review's cases with the runs that cover them, and doc/failures.rst
+each design failure with its cause and fix.
 
 ![VBB and the ring count during the lock at tt](doc/lock_tt.png)
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| lock: late error, K = 60 | at most 2 counts | 1 | 0 | 1 | met |
+| lock: late error, K = 60 | at most 2 counts | 1 | 1 | 1 | met |
 | lock time | at most 8 us (stretch 5 us) | 3.07 us | 3.07 us | 3.07 us | met |
-| PCODE | 64 to 255 | 128 | 100 | 163 | |
-| VBB at lock | | -0.287 V | -0.314 V | -0.391 V | |
-| calibration power | at most 0.5 mW at tt | 0.116 mW | 0.080 mW | 0.166 mW | met |
-| tuning: drop at -1.0 V | at least 8% (stretch 15%) | 16.9% | 20.3% | 14.0% | met, stretch missed at ff_hot |
-| matching: sigma/mean of f0, 30 samples | at most 1.0% | 0.50% | | | met |
-| hold: droop in 10 us at 85 C | at most 20 mV | 5.1 mV | 5.0 mV | 5.2 mV | met |
-| ring start-up | at most 50 ns | 12.6 ns | 16.1 ns | 9.9 ns | met |
-| pump clock start-up | at most 200 ns | 84.1 ns | 86.2 ns | 96.0 ns | met |
-| recovery from -1.0 V: late error | at most 2 counts | 1 | 2 | 1 | met |
-| pump junction forward voltage, whole circuit | at most 100 mV | 354 mV | 252 mV | 188 mV | not met |
-| agreement of model and transistors | within 2 counts | | | | not built |
+| PCODE | 64 to 255 | 129 | 104 | 156 |  |
+| VBB at lock |  | -0.393 V | -0.410 V | -0.489 V |  |
+| calibration power | at most 0.5 mW at tt | 0.145 mW | 0.104 mW | 0.197 mW | met |
+| tuning: drop at -1.0 V | at least 8% (stretch 15%) | 15.5% | 17.5% | 13.4% | met, stretch missed at ff_hot |
+| matching: sigma/mean of f0, 30 samples | at most 1.0% | 0.32% |  |  | met |
+| hold: droop in 10 us at 85 C | at most 20 mV | 5.1 mV | 5.1 mV | 5.3 mV | met |
+| ring start-up | at most 50 ns | 12.6 ns | 15.5 ns | 10.3 ns | met |
+| pump clock start-up | at most 200 ns | 78.5 ns | 84.5 ns | 84.6 ns | met |
+| recovery from -1.0 V: late error | at most 2 counts | 1 | 2 | 2 | met |
+| pump junction forward voltage, whole circuit | at most 100 mV | 239 mV | 198 mV | 162 mV | not met |
+| agreement of model and transistors | within 2 counts |  |  |  | not built |
 
-The whole-circuit rows come from `signoff sim signoff/junwell.toml lock hold recover` with
-`--corner` at each corner, run on 2026-12-22 on the schematic with estimated wire loads. The
-tuning, matching and start-up rows come from runs of the same day. Every row of the project's
-own (pump clock, negative pump, return pump, recovery) is in signoff/junwell.toml, and
-signoff/pending lists every row and part that is not met or not built, with its reason. The
-whole of `.ci/run` on a clean clone took 23 and 29 minutes on eight cores in two runs, and
-ended in SIGNOFF OPEN both times, with the same figures.
+Every figure above comes from the run of `.ci/run` on a clean clone of commit 009b1e9 on
+2026-12-22, with the drawn ring's extracted netlist and the other blocks as schematics with
+estimated wire loads. That run ended in SIGNOFF OPEN for signoff/junwell.toml and
+signoff/crossings.toml and SIGNOFF PASS for signoff/ring.toml, and took 34 minutes on eight
+cores. Every row of the project's own (pump clock, negative pump, return pump, recovery) is in
+signoff/junwell.toml, and signoff/pending lists every row and part that is not met or not
+built, with its reason.
+
+The replica ring is drawn by layout/ring.py and passes DRC in the kit's KLayout deck and in
+Magic's full rules, and LVS. The schematic carries no wire estimates, so it runs about 30%
+faster than the drawn ring.
+
+![The drawn replica ring](doc/ring_layout.png)
+
+| ring frequency | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f0, extracted | 160.72 MHz | 130.53 MHz | 196.30 MHz |
+| f0, schematic | 208.68 MHz | 169.64 MHz | 254.45 MHz |
+| f at -1.0 V, extracted | 135.82 MHz | 107.65 MHz | 170.04 MHz |
+| f at -1.0 V, schematic | 178.34 MHz | 141.69 MHz | 222.47 MHz |
+
+The extracted figures come from the tuning bench in the same CI run. The schematic figures
+come from `signoff sim signoff/junwell.toml tuning --schematic` at each corner on the same
+day and netlist.
 
 ## Use
 
