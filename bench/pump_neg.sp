@@ -31,12 +31,11 @@ xpump_clk rate2 rate1 rate0 clock_real vdd 0 pump_clk
 xreturn_gate clock_real 0 0 0 vdd vdd return_phase sky130_fd_sc_hd__and2_1
 cw_clock_real clock_real 0 10f
 
-* Select the clock of each run
-* Select 1 takes the ideal clock, -1 the real one.
-vselect select 0 1
-.model clock_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
-sideal clock_ideal clk select 0 clock_switch
-sreal clock_real clk 0 select clock_switch
+* Select the clock of each run through a kit multiplexer
+* Select low takes the bench clock, high the real pump clock.
+vselect select_src 0 0
+rselect select_src select 50
+xselect clock_ideal clock_real select 0 0 vdd vdd clk sky130_fd_sc_hd__mux2_1
 
 * Load with the logic-region well and its leakage
 cwell vbb 0 20p
@@ -183,7 +182,7 @@ echo "fwd_mv = $&fwd_mv"
 * Every junction of the block is watched from the fifth cycle on. N+ nodes in the p-well
 * forward-bias below VBB, p+ nodes in the n-well above VSS.
 echo "pump_neg: steady pumping at -0.45 V, real clock at rate 111"
-alter vselect dc=-1
+alter vselect dc=$&supply_level
 alter @vclock[pulse] = [ 0 0 105n 200p 200p 9.8n 20n ]
 alter vstart dc=-0.45
 alter @venable[pwl] = [ 0 0 100n 0 100.2n $&supply_level ]

@@ -251,7 +251,10 @@ Pump clock
 
 The pump clock is a current-starved ring running at twice the output rate into a kit toggle
 flop, so that each output phase is one whole ring period. When the rate goes to 000 it
-finishes its high phase and stops low.
+finishes its high phase and stops low. This table and the start-up row come from
+`signoff sim signoff/junwell.toml pump_clk startup` at each corner on 2026-12-22, after the
+last wire estimates of the clock's reset delay were added, except the mismatch row, which
+comes from the CI run.
 
 .. list-table:: Pump clock
    :header-rows: 1
@@ -280,11 +283,11 @@ finishes its high phase and stops low.
      - 45 to 55%
      - 50.0, 50.0, 50.0%
      - 50.1, 50.1, 50.1%
-     - 49.9, 49.9, 49.8%
+     - 49.9, 49.9, 49.7%
    * - shortest last pulse at a stop
      - at least 90% of a high phase
      - 98.4%
-     - 98.6%
+     - 98.8%
      - 98.1%
    * - first period error
      - within 5%
@@ -295,7 +298,7 @@ finishes its high phase and stops low.
      - at most 50 uW
      - 39.4 uW
      - 26.5 uW
-     - 54.8 uW
+     - 55.1 uW
    * - sigma/mean of rate 001, 30 samples
      - at most 11.6%
      - 11.57%
@@ -325,51 +328,52 @@ Negative pump
      - ff_hot
    * - open-circuit level
      - -1.8 to -1.2 V
-     - -1.32 V
+     - -1.33 V
      - -1.30 V
      - -1.36 V
    * - step per cycle at -0.2 V
      - at least 4.2 mV
      - 7.0 mV
-     - 6.0 mV
+     - 5.9 mV
      - 7.3 mV
    * - step per cycle at -0.45 V
      - 4.2 to 7.8 mV
-     - 5.6 mV
+     - 5.7 mV
      - 5.1 mV
      - 5.8 mV
    * - forward voltage from a start at 0 V
      - at most 100 mV
-     - 194 mV
-     - 234 mV
+     - 181 mV
+     - 230 mV
      - 98 mV
    * - forward voltage in steady pumping at -0.45 V
      - at most 100 mV
      - 153 mV
-     - 201 mV
-     - 93 mV
+     - 197 mV
+     - 94 mV
    * - forward voltage at a stop at rate 001
      - at most 100 mV
-     - 83 mV
-     - 171 mV
-     - 83 mV
+     - 89 mV
+     - 169 mV
+     - 84 mV
    * - forward voltage while parked and the well rises
      - at most 100 mV
      - 34 mV
-     - 27 mV
-     - 52 mV
+     - 28 mV
+     - 54 mV
    * - forward voltage pumping at -1.0 V and its stop
      - at most 100 mV
      - 88 mV
-     - 197 mV
-     - 90 mV
+     - 192 mV
+     - 91 mV
    * - power at 50 MHz
      - at most 60 uW
-     - 44.7 uW
-     - 39.1 uW
-     - 49.7 uW
+     - 44.8 uW
+     - 39.4 uW
+     - 50.1 uW
 
-A forward voltage is the largest of the voltages by which an n+ node in the pump's p-well
+This table comes from `signoff sim signoff/junwell.toml pump_neg` at each corner on
+2026-12-22, after the bench's clock selector became a kit multiplexer. A forward voltage is the largest of the voltages by which an n+ node in the pump's p-well
 falls below VBB or a p+ node in its n-well rises above VSS. The pump bench drives the pump with
 the real pump clock. While stopped, the pump parks its n+ nodes on VBB.
 
@@ -456,7 +460,7 @@ Unmet rows
 ----------
 
 The pump junction rows are not met. At tt and ss_cold the negative pump's branches pass their
-rails by up to 234 mV from a start at 0 V, through switch gate kicks while the well is near
+rails by up to 230 mV from a start at 0 V, through switch gate kicks while the well is near
 0 V. At ss_cold, in steady pumping, branch_b also falls below VBB when its transfer switch
 opens before the slow restore switch closes. In the whole circuit the two branches rise above
 ground on the p+ drains of their restore switches. doc/failures.rst gives the attempts, and

@@ -150,8 +150,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - breaks no forward bias
      - Three weak park NMOS, driven through a VBB-to-VDD level shifter, tie
        the three nodes to VBB while the pump is stopped. From -1.0 V with a
-       1.5 us rise the largest forward voltage fell from 684 mV to 27 to
-       52 mV.
+       1.5 us rise the largest forward voltage fell from 684 mV to 28 to
+       54 mV.
      - pump_neg bench fwd_parked_mv at every corner, and recover bench
        fwd_mv watching the same nodes. Exists. Met in the pump bench. The
        recover bench still shows 238 mV at tt on the branches above ground,
@@ -165,7 +165,7 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        phase.
      - pump_neg bench fwd_stop_mv, stopped at rate 001 at six phases of the
        real pump clock, at every corner. Exists. Met at tt and ff_hot
-       (83 mV), 171 mV at ss_cold through the T3 edge, listed.
+       (89 and 84 mV), 169 mV at ss_cold through the T3 edge, listed.
    * - T3
      - In steady pumping at -0.45 V at ss_cold, branch_b goes 138 to 174 mV
        below VBB, so the start-up kicks are not the whole cause.
@@ -177,8 +177,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        were taken out.
      - pump_neg bench fwd_steady_mv (rates 111 and 001 with the real clock)
        and fwd_deep_mv (-1.0 V) at every corner. Exists. The steady figure is
-       93 mV at ff_hot, 153 mV at tt and 201 mV at ss_cold, and the deep
-       figure is met at tt and ff_hot and 197 mV at ss_cold. Both listed.
+       94 mV at ff_hot, 153 mV at tt and 197 mV at ss_cold, and the deep
+       figure is met at tt and ff_hot and 192 mV at ss_cold. Both listed.
    * - C1
      - The pump clock's rates hold only while the resistor corner follows the
        MOS corner. Slow and cold MOS with low R and C runs 20 to 44% fast,

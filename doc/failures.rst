@@ -150,8 +150,8 @@ Power and mismatch of the divided clock
    times the area at the same W/L gave 8.75% but ran 25% fast, and once
    re-centred fell to 11.0 MHz at ss_cold. The kept design makes the
    reference diode and the three legs four times larger in area, which gives
-   11.4% at rate 001 at the same corners, and the power row stays listed at
-   54.8 uW at ff_hot. The committed design before the divider gave 9.1%.
+   11.6% at rate 001 in CI at the same corners, and the power row stays listed at
+   55.1 uW at ff_hot. The committed design before the divider gave 9.1%.
 
 Well junction
 -------------
@@ -224,7 +224,7 @@ Switches released before the last ramp ended
    (a run of the pumps alone with the real pump clock). Fix: the stop delay
    now starts when the pump's own phase chain goes quiet (a NOR of EN and two
    taps of the chain), not when EN falls. The pump bench stops the pump at
-   rate 001 at six phases of the real clock (fwd_stop_mv), 82 to 83 mV at tt
+   rate 001 at six phases of the real clock (fwd_stop_mv), 89 and 84 mV at tt
    and ff_hot.
 
 Stopped pump left below a rising well
@@ -234,7 +234,7 @@ Stopped pump left below a rising well
    (pump bench, fwd_parked_mv, before the fix). Fix: a static level shifter
    (VBB to VDD, as in the return pump's clamp) drives three weak park NMOS of
    about 100 kohm that tie these nodes to VBB while the pump is stopped. The
-   same run gives 27 to 52 mV. Branch_b is not parked, because parking it
+   same run gives 28 to 54 mV. Branch_b is not parked, because parking it
    raised the start-up figure at ff_hot from 98 to 118 mV.
 
 Restart from the parked state
@@ -251,7 +251,8 @@ Clock pulses through the stopped clock gate
 
 Branch_b at ss_cold in steady pumping
    At ss_cold in steady pumping at -0.45 V with the real pump clock at rate
-   111, branch_b goes 201 mV below VBB (pump bench, fwd_steady_mv). A run of
+   111, branch_b goes 197 mV below VBB (pump bench, fwd_steady_mv, after the
+   clock selector of the bench became a kit multiplexer). A run of
    the original pump at that corner traced the edge. As the clock falls,
    transfer switch nb opens with a kick of about 80 mV, and restore switch pb
    closes. While gate_pb falls from -0.5 to -1.27 V, branch_b drops from
@@ -308,6 +309,30 @@ Deep step of the return pump at slow, cold, low capacitance
    deep step, so the committed sizes stay. The case is a row of
    signoff/crossings.toml and stays listed with its figure. A cancel
    capacitor on the share node, as in the negative pump, is the next step.
+
+Benches
+-------
+
+Start-up bench too short for a slow pump clock
+   At the crossing ff_hot_rc_high_low_supply the pump clock ran at 10.6 MHz,
+   and the start-up bench's 600 ns held only six of the eight rises that it
+   measures, so a measure failed and the run was voided (make crossings on the
+   committed design of 2026-12-22). Fix: the bench runs 800 ns, which holds
+   eight rises at the 13 MHz floor, and each rise that is not found is
+   reported as such.
+
+Crossings run on the schematic ring
+   The first crossings run after the ring was drawn gave ring rates of 189 to
+   218 MHz, because signoff/crossings.toml gave the ring no layout key and so
+   simulated the schematic, which has no wire estimates. Fix: the ring cell
+   of that configuration has its layout key, and the rerun gave 142 to
+   167 MHz.
+
+Ideal clock selector in the pump bench
+   The negative pump's bench chose between its bench clock and the real pump
+   clock with two ideal switches, one of them between the pump clock and the
+   pump. Fix: a kit two-input multiplexer selects the clock, driven from a
+   bench source through 50 ohm.
 
 Controller co-simulation
 ------------------------

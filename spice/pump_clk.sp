@@ -6,7 +6,7 @@
 * The current falls at slow corners where the ring at a fixed current runs fast, and rises
 * at fast hot corners where it runs slow, so the frequency holds over corners. It holds only
 * while the resistor corner follows the MOS corner.
-xrref vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=1060 ; 1.1 uA at tt, for 15 MHz
+xrref vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=1060 ; about 1 uA at tt, sets 15 MHz at rate 001
 xnref1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one leg unit, large because the leg-to-diode match sets the rate-001 spread
 
 * Sum thermometer legs
@@ -81,13 +81,13 @@ xsample out_n rate0 armed vss vss vdd vdd sampled sky130_fd_sc_hd__dfrtp_1
 xrun rate0 sampled out vss vss vdd vdd run sky130_fd_sc_hd__or3_1
 
 * Clear the divider after a long stop
-* The divider is reset about 400 ns after rate0 falls at tt, long after the last high phase
-* has ended, so that it always rests low. The reset is released within a nanosecond of rate0.
+* The divider is reset a few hundred nanoseconds after rate0 falls, long after the last high
+* phase has ended, so that it always rests low. The reset is released within a nanosecond of rate0.
 xpr rate0_n rate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr rate0_n rate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xph hold rate0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; charges the hold node at once
 xnh hold rate0_n drain_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnh1 drain_h nref stack_h vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units in series, about 0.4 uA
+xnh1 drain_h nref stack_h vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series off the reference, a fraction of its current
 xnh2 stack_h nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_c hold vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 167 fF, sets the clear delay
 xpa armed_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, limits crowbar on the slow ramp
@@ -127,5 +127,8 @@ cw_sampled sampled vss 1f ; estimated wire
 cw_rate0_n rate0_n vss 1f ; estimated wire
 cw_armed_n armed_n vss 1f ; estimated wire
 cw_armed armed vss 2f ; estimated wire
+cw_drain_h drain_h vss 1f ; estimated wire
+cw_stack_h stack_h vss 1f ; estimated wire
+cw_hold hold vss 1f ; estimated wire
 
 .ends pump_clk

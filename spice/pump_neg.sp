@@ -122,6 +122,8 @@ xshift_nn park_gate_n park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 
 xpark_a branch_a park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 100 kohm, follows 3 mV/ns
 xpark_na gate_na park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpark_nb gate_nb park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_park_gate park_gate vss 2f ; estimated wire to three park gates
+cw_park_gate_n park_gate_n vss 1f ; estimated wire
 
 * Model the isolated p-well
 xwell vbb vdd well_junction area=70 perim=36 ; transfer, restore, park and latch NMOS with spacing
