@@ -6,7 +6,8 @@ it, working concrete cases by hand from the kit's model files. A second reading
 of the plan and the specification added two cases (S1 and S2). A review of the
 pumps as built, with short runs of the pumps alone and the real pump clock,
 found three more (T1 to T3). The runs at the crossings of the specification's
-ranges added C1 and C2, and drawing the ring added L1. Each row names
+ranges added C1 and C2, drawing the ring added L1, and the loop model added
+M1. Each row names
 the run or test that covers the case, and says whether that run exists yet.
 The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
 
@@ -41,14 +42,21 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        counts, and the loop hunts.
      - blocks lock at ff_hot
      - Pump runs only inside the 16-period gate.
-     - lock bench at every corner exists. The loop model at the corner
-       extremes comes later.
+     - lock bench at every corner, and the model bench at every corner with
+       the measured slope, steps and rates: 1000 draws with the pump clock
+       anywhere in its +-20% band, worst late error 2 counts at every corner.
+       One window at rate 001 moves the count up to 2.45 counts at tt and
+       2.48 at ss_cold, over the 2-count budget (model_slow_step, listed),
+       and the count crossed the dead band in 2, 19 and 4 windows of all
+       draws at tt, ss_cold and ff_hot. Both in CI.
    * - R4
      - A loop orbiting -2, 0, +2, 0 never raises LOCK.
      - LOCK wrong
      - LOCK rises on two windows with abs(e) <= 2.
-     - lock_rise_us in the lock bench exists. The controller bench's orbit
-       case comes later.
+     - Case orbit of the controller bench (ctrl_bench), which forces the
+       errors -2, 0, +2, 0 and every rule-table boundary window by window
+       and checks LOCK after each, and lock_rise_us in the lock bench. Both
+       run in CI.
    * - R5
      - Return-pump gate drive referred to VBB pushes the well above 0 V.
      - breaks never above ground
@@ -65,22 +73,32 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - EN falling before PCODE_VALID returns to idle. No pump without
        PCODE_VALID. K synchronised and taken on two equal samples. LIMIT on
        an unreachable target.
-     - Written into the controller. The controller bench and the K = 0 run
-       come later.
+     - Cases en_drop (EN falls in each of the 22 REF periods of ZERO and
+       COUNT0), k_step (K steps 31 to 32 and 60 to 50 through a one-period
+       glitch at all 18 phases of a window) and k_zero (LIMIT after four far,
+       still windows, no pump after it) of ctrl_bench, in CI. The whole
+       circuit with K = 0 at ff_hot for 20 us (make zero-k) raised LIMIT
+       10.27 us after EN and stopped the pump, with the well no lower than
+       -1.259 V.
    * - R7
      - The open clamp let the well float above 0 V in reset and hold.
      - false bench start
      - Clamp closed by reset until PCODE is latched. Bench leakage vanishes at
        zero bias. Refresh every 256 REF periods of hold.
-     - vbb_t0_mv in the lock bench exists. The reset test and the 2 ms hold
-       case come later.
+     - The reset test (ctrl_reset) checks clamp = 1 and every other output
+       bit under RST_N and after its release. Case hold of ctrl_bench holds
+       for 2 ms and checks each refresh window, 256 REF periods of hold
+       apart. vbb_t0_mv in the lock bench. All run in CI.
    * - R8
      - A ring that never reaches the counter scores as a perfect lock.
      - verification hole
      - A count below 32 raises LIMIT. The lock and hold benches fail when
        PCODE lies outside 64 to 255 or the well stayed above -0.1 V.
      - Guard in the lock figures (tested in tests/test_lock_figures.py) and
-       in the hold bench. Exists. The planted fault comes later.
+       in the hold bench. Case dead_ring of ctrl_bench (counts of 0, 20 and
+       31 raise LIMIT with the clamp closed and no pump, 32 passes). All in
+       CI. No planted fault stops the ring in the whole circuit, because a
+       whole-circuit fault run at three corners would take about an hour.
    * - R9
      - Whole-circuit runs of 16 to 40 minutes push CI over budget.
      - CI over budget
@@ -104,7 +122,9 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - K = 0 drives the well below the ring model's body bias range.
      - devices outside their model
      - VBB never below -1.8 V, set by the pump's open circuit.
-     - pump_neg voc_v at ff_hot exists. The K = 0 run comes later.
+     - pump_neg voc_v at ff_hot (-1.36 V), in CI. The whole circuit with
+       K = 0 at ff_hot for 20 us (make zero-k) went no lower than -1.259 V,
+       because LIMIT stopped the pump 10.17 us after EN.
    * - R13
      - Default bridge thresholds clock every edge twice.
      - wrong counts
@@ -116,7 +136,9 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - The first count after hold is stale.
      - wrong first window
      - The ring runs two clearing periods before the gate opens.
-     - Written into the controller. The controller bench case comes later.
+     - Case first_count_after_hold of ctrl_bench changes the ring's rate
+       during hold and checks that the first refresh window and the first
+       window after resume count the new rate, in CI.
    * - R15
      - PCODE is ready 1.2 us after EN, so lock in 5.5 us was short.
      - wrong claim
@@ -205,3 +227,12 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        dummy at each end, and the fold and return wires add at most 1 fF.
      - signoff/ring.toml (DRC, LVS, ring_drop on the extracted ring) and
        every bench of signoff/junwell.toml on the extracted ring. Exists.
+   * - M1
+     - A target that lies 4 to 7 counts beyond the negative pump's floor
+       (K = 50 at tt, 48 and 49 at ss_cold, 52 at ff_hot) never raises LIMIT,
+       so the pump runs at its floor with neither LOCK nor LIMIT.
+     - wrong LIMIT pin
+     - Not mended. The datasheet states the range of K that locks at each
+       corner.
+     - K sweep of the model bench at every corner, in CI. Listed as
+       limit_near_floor.
