@@ -3,14 +3,44 @@ junwell datasheet
 
 junwell measures the NMOS process of a SKY130 die with a replica critical-path ring and then
 holds the isolated p-well of a logic region at the reverse body bias that slows the ring to
-K/64 of its zero-bias rate. The zero-bias count is reported as the process code PCODE, which
-firmware can read to trim bias currents. The ring is 13 NAND stages with a three-high stack of
-nfet_01v8 in the p-well, so the well voltage tunes the pull-down of every stage.
+K/64 of its zero-bias rate. You read the zero-bias count as the process code PCODE and can use
+it to trim bias currents. The ring is 13 NAND stages with a three-high stack of nfet_01v8 in
+the p-well, so the well voltage VBB tunes the pull-down of every stage the way it tunes the
+logic region's critical path.
 
 The ring is drawn, and every figure that involves it comes from its extracted netlist
 (capacitance only). The pump clock, both pumps, the ring buffer and the controller's output
-buffers are simulated as schematics with estimated wire loads. Unless a table says otherwise,
-the figures come from the CI run of commit 009b1e9 on a clean clone (`.ci/run`, 2026-12-22), which ran `signoff run` on every configuration in signoff/.
+buffers are simulated as schematics with estimated wire loads. The controller is synthesisable
+SystemVerilog. In the whole-circuit benches it runs in ngspice through d_cosim and Icarus
+Verilog, and it is taken through the kit's OpenROAD flow on its own. Each table says which
+netlist and which run its figures come from. "The CI run" is the run of `.ci/run` on a clean
+clone of commit 873bef6 on 2026-12-23, which ran `signoff run` on every configuration in
+signoff/.
+
+Block diagram
+-------------
+
+::
+
+                REF 20 MHz   RST_N   EN   K[5:0]
+                    |          |      |     |
+              +-----v----------v------v-----v------+
+              |  controller (rtl/junwell_ctrl.sv)  |---> PCODE[8:0], PCODE_VALID,
+              |  count, rule table, LOCK, LIMIT    |     LOCK, LIMIT
+              +--+--------+-----------+--------+---+
+        ring_en  |  rate  |     dn_en | up_en  | clamp
+                 |        v           |        |
+                 |  +-----------+     |        |
+                 |  | pump clock|-----+--------+------+
+                 |  +-----------+     |        |      |
+                 v                    v        v      |
+           +-----------+        +---------+ +--------------+
+           | replica   |        | negative| | return pump  |
+           | ring      |        | pump    | | and clamp    |
+           +--+----+---+        +----+----+ +------+-------+
+              |    ^                 |             |
+    ring_buf  |    |                 v             v
+    to count -+    +--------------- VBB (p-well of the logic region, 20 pF)
 
 Pins
 ----
@@ -32,7 +62,7 @@ Pins
      - 20 MHz reference clock
    * - rst_n
      - input
-     - asynchronous reset, low closes the zero clamp
+     - asynchronous reset, active low, closes the zero clamp at once
    * - en
      - input
      - rising starts calibration, later falling and rising stop and resume tracking
@@ -52,25 +82,41 @@ Pins
      - output
      - the ring did not run, or the target is out of reach
 
-Start-up sequence
------------------
+Operation
+---------
 
-While RST_N is low the zero clamp shorts VBB to VSS and the ring and both pumps are stopped.
-After RST_N rises, the controller waits for EN.
+While RST_N is low, the zero clamp shorts VBB to VSS, and the ring and both pumps are
+stopped. The clamp stays closed until PCODE is latched, so the well never floats before
+calibration. After RST_N rises, the controller waits for EN.
 
-1. EN rises. The ring starts at zero bias and runs for 4 REF periods.
-2. The ring is counted for 16 REF periods (800 ns). Two REF periods later the count is latched
-   as PCODE, 24 REF periods (1.2 us) after EN. A count below 32 raises LIMIT and keeps the
-   clamp closed.
-3. PCODE_VALID rises, the clamp opens, and the target (K x PCODE) >> 6 is set.
-4. Tracking windows of 18 REF periods follow. The selected pump runs during the 16 counting
-   periods, and the next pump is chosen from the error e = target - count.
-5. LOCK rises after two windows in a row with abs(e) <= 2.
+.. list-table:: Start-up sequence, times from EN rising
+   :header-rows: 1
 
-If EN falls before PCODE_VALID, the controller returns to idle with the clamp closed. If EN
-falls later, both pumps and the ring stop and the well holds on its own capacitance, with one
-refresh window every 256 REF periods. Only RST_N starts a new PCODE measurement. K is taken
-after two equal samples and applied at a window boundary.
+   * - Step
+     - REF periods
+     - Time
+   * - EN is synchronised and the ring starts at zero bias
+     - 3
+     - 0.15 us
+   * - The counting gate opens after 4 periods of ring start-up
+     - 7
+     - 0.37 us
+   * - The gate closes after 16 periods (800 ns)
+     - 23
+     - 1.17 us
+   * - The count is latched as PCODE two periods later, PCODE_VALID rises and the clamp opens
+     - 25
+     - 1.27 us
+   * - Each tracking window of 18 periods ends
+     - 25 + 18 n
+     - 1.27 + 0.9 n us
+   * - LOCK rises after two windows in a row with abs(e) <= 2 (lock bench at tt)
+     -
+     - 3.97 us
+
+In each tracking window the gate is open for 16 periods, and the pump that was chosen at the
+end of the previous window runs for exactly those 16 periods. In the last 2 periods the count
+crosses into the REF domain, and the next pump is chosen from the error e = target - count.
 
 .. list-table:: Rule table
    :header-rows: 1
@@ -80,7 +126,7 @@ after two equal samples and applied at a window boundary.
      - Pump
    * - e <= -8
      - 50 MHz
-     - negative, the well falls
+     - negative, the well falls and the ring slows
    * - -8 < e <= -4
      - 33 MHz
      - negative
@@ -100,79 +146,198 @@ after two equal samples and applied at a window boundary.
      - 50 MHz
      - return
 
+If EN falls before PCODE_VALID, the controller returns to idle with the clamp closed, and
+the next EN rise starts a new count. If EN falls later, the window under way finishes, then
+both pumps and the ring stop and the well holds on its own capacitance. PCODE and the target
+are kept. After 256 REF periods of hold the ring runs for 2 clearing periods and one refresh
+window, so a refresh starts every 276 REF periods (13.8 us). When EN rises again, the ring
+runs its 2 clearing periods and tracking resumes without a new PCODE. The pump of a refresh
+window and of the first window after resume is chosen from the last count before the hold.
+Only RST_N starts a new PCODE measurement. Released with EN already high, it gives PCODE about
+26.5 REF periods later.
+
+K is synchronised, taken only after two equal samples, and applied at a window boundary. If
+abs(e) >= 8 persists for four windows while the count moves by at most 1, the controller
+stops the pump, keeps LOCK low and raises LIMIT until K changes or RST_N falls. A zero-bias
+count below 32 raises LIMIT at once and keeps the clamp closed.
+
+Choosing K
+----------
+
+K sets the target as a fraction of PCODE. The well can only slow the ring by the tuning range,
+so a small K is out of reach. The loop model sweeps K from 48 to 63 at each corner, with 100
+draws for each K, and the table gives the range of K whose every draw settles within 2 counts
+by 8 us and stays there.
+
+.. list-table:: Range of K that locks within 8 us (model bench, CI run)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest K
+     - Highest K
+     - Highest K that raised LIMIT
+   * - tt
+     - 54
+     - 63
+     - 49
+   * - ss_cold
+     - 53
+     - 63
+     - none
+   * - ff_hot
+     - 56
+     - 63
+     - 51
+
+K = 60 is the design point of every row. Keep K inside the range of your slowest-tuning
+corner (56 to 63 over the three corners). Note that a K just below the range can leave the
+loop pumping at the well's floor with neither LOCK nor LIMIT, because LIMIT needs an error of
+8 or more (K = 50 at tt, 48 and 49 at ss_cold and 52 at ff_hot in the sweep). A target above
+PCODE is out of reach the other way, and the return pump then holds the well at 0 V.
+
+The whole circuit with K = 0 at ff_hot (make zero-k) raised LIMIT 10.27 us after EN and
+stopped the pump 10.17 us after EN, with the well no lower than -1.259 V. The ring's devices
+are modelled down to -1.95 V of body bias.
+
 Lock at the typical corner
 --------------------------
 
 .. image:: lock_tt.png
 
-The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by `make lock-plot`
-on a clean clone of commit 009b1e9. PCODE is 129 and the target
-120. The count settles within 2 counts of the target
-3.07 us after EN, and LOCK rises at
-3.97 us.
+The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py
+from the lock run of the CI run. `make lock-plot` runs the bench and draws it.
+PCODE is 129 and the target 120. The count settles within 2 counts of the target 3.07 us
+after EN, and LOCK rises at 3.97 us.
 
 Results
 -------
 
 The corners are tt (1.8 V, 25 C), ss_cold (1.71 V, -40 C, high R and C) and ff_hot (1.89 V,
-85 C, low R and C). The hold row runs at 85 C at each corner.
+85 C, low R and C). The hold row runs at 85 C at each corner. The table holds every row of
+signoff/junwell.toml, locked and the project's own, and the drawn ring's row of
+signoff/ring.toml. A figure that misses its limit is marked unmet. The rows of the blocks at
+the crossings of the specification's ranges are in doc/crossings.rst.
 
-.. list-table:: Rows of the specification
+.. include:: results_table.rst
+
+The controller bench made 594 checks with 0 failures, and the reset test checked 12,749
+output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
+The netlist column says what each bench simulates. signoff's own table calls every figure of
+this configuration a schematic figure, because the configuration is of kind models, but the
+ring in those benches is the extracted one.
+
+Loop model
+----------
+
+model/loop.py simulates the loop window by window, as the controller sequences it. Each count
+is the ring's rate, integrated over the 16-period gate while the well moves, plus the ring's
+phase at the gate's start and its accumulated jitter, rounded down. The well is 20 pF with the
+bench's 10 nA leakage, and each pump moves it by its step per cycle at the pump clock's rate
+for its code. The model bench takes every parameter from block simulations that it runs itself
+at the same corner, with the extracted ring.
+
+.. list-table:: Model parameters from the block runs (model bench, CI run)
    :header-rows: 1
 
-   * - Row
-     - Limit
+   * - Parameter
      - tt
      - ss_cold
      - ff_hot
-   * - lock, late error, K = 60
-     - at most 2 counts
-     - 1
-     - 1
-     - 1
-   * - lock time
-     - at most 8 us (stretch 5 us)
-     - 3.07 us
-     - 3.07 us
-     - 3.07 us
-   * - tuning, drop at -1.0 V
-     - at least 8% (stretch 15%)
-     - 15.5%
-     - 17.5%
-     - 13.4%
-   * - matching, sigma/mean of f0, 30 samples
-     - at most 1.0%
-     - 0.32%
-     - 
-     - 
-   * - hold, droop in 10 us
-     - at most 20 mV
-     - 5.1 mV
-     - 5.1 mV
-     - 5.3 mV
-   * - power during calibration
-     - at most 0.5 mW at tt
-     - 0.145 mW
-     - 0.104 mW
-     - 0.197 mW
-   * - ring start-up
-     - at most 50 ns
-     - 12.6 ns
-     - 15.5 ns
-     - 10.3 ns
-   * - pump clock start-up
-     - at most 200 ns
-     - 78.5 ns
-     - 84.5 ns
-     - 84.6 ns
-   * - agreement, model against transistors
-     - within 2 counts at tt
-     - not built
-     - 
-     - 
+   * - ring rate at 0 V
+     - 160.72 MHz
+     - 130.53 MHz
+     - 196.30 MHz
+   * - ring rate at -1.0 V
+     - 135.83 MHz
+     - 107.65 MHz
+     - 170.05 MHz
+   * - counts per volt near the lock point
+     - 20.6
+     - 18.9
+     - 21.8
+   * - ring mismatch, sigma/mean of f0, 8 samples
+     - 0.24%
+     - 0.27%
+     - 0.22%
+   * - pump clock at rates 001, 011 and 111
+     - 15.4, 35.9, 57.7 MHz
+     - 14.6, 30.4, 45.5 MHz
+     - 14.0, 34.6, 58.4 MHz
+   * - negative step at -0.45 V, rate 111
+     - 5.36 mV
+     - 6.00 mV
+     - 5.49 mV
+   * - return step at -0.45 V, rate 111
+     - 1.34%
+     - 1.51%
+     - 1.18%
+   * - period jitter, an estimate from .noise
+     - 1.87 ps
+     - 1.15 ps
+     - 2.00 ps
 
-The stretch tuning range of 15% is missed at ff_hot. The agreement row waits for the loop
-model.
+The jitter is an estimate from .noise on one ring stage at its switching point, integrated
+from 100 MHz to 10 GHz and divided by the slope of the stage's edge, because ngspice has no
+periodic noise analysis and its devices are silent in transient. Over an 800 ns gate it moves
+a count by about 0.003 counts, against 0.5 counts of quantisation. The model uses each rate's
+own step, because the negative step depends on the rate (7.0, 6.7 and 5.4 mV at -0.45 V at tt
+for rates 001, 011 and 111).
+
+The model runs 1000 draws at each corner with a fixed seed. Each draw takes a random start
+phase, the jitter, a mismatch scale on the ring's rate from the measured sigma, and pump clock
+rates anywhere within 20% of the measured ones, the band of the pump clock's own rows. The
+histogram gives the late error of every draw, drawn by doc/plot_model.py from the draws of the
+CI run.
+
+.. image:: model_error.png
+
+.. list-table:: Model draws, K = 60 (model bench, CI run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst late error, and its 99.9th percentile
+     - 2, 2 counts
+     - 2, 2 counts
+     - 2, 2 counts
+   * - draws within 2 counts
+     - 100%
+     - 100%
+     - 100%
+   * - settling time, median and worst
+     - 3.07, 5.77 us
+     - 3.07, 5.77 us
+     - 3.07, 5.77 us
+   * - PCODE, mean and sigma
+     - 128.6, 0.53
+     - 104.4, 0.51
+     - 157.1, 0.51
+   * - PCODE, lowest and highest
+     - 127, 130
+     - 103, 106
+     - 156, 158
+   * - one window at rate 001, largest move
+     - 2.45 counts, unmet
+     - 2.48 counts, unmet
+     - 1.98 counts
+   * - windows at rate 001 that crossed the dead band
+     - 2
+     - 19
+     - 4
+
+The plan's loop budget asked that one window at rate 001 move the count under 2 counts, so
+that a reading of -2 can't end beyond +2. With the measured slope of 18.9 to 21.8 counts per
+volt and a clock at the top of its band, it moves up to 2.48 counts, and the count crossed the
+dead band in a few windows of the 1000 draws at every corner. Every draw still locked within
+2 counts.
+
+The agreement bench runs the same block simulations and the model at tt, then the whole
+circuit on transistors. The model's mean late count is 120.05 and the transistors' is 119.33,
+so count_error is 0.71 counts, within the 2 counts of the agreement row. The model moves the
+well 5 to 9% further per negative window than the whole circuit, because it leaves out the
+pump's start and stop kicks of about 2 mV.
 
 Replica ring
 ------------
@@ -186,7 +351,9 @@ DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match
 schematic has no wire estimates, so it runs about 30% faster than the drawn ring, and only
 the extracted ring stands for the macro.
 
-.. list-table:: Ring, extracted and schematic
+.. image:: ring_rate.png
+
+.. list-table:: Ring, extracted and schematic (model bench)
    :header-rows: 1
 
    * - Figure
@@ -198,271 +365,145 @@ the extracted ring stands for the macro.
      - 130.53 MHz
      - 196.30 MHz
    * - f0, schematic
-     - 208.68 MHz
+     - 208.69 MHz
      - 169.64 MHz
      - 254.45 MHz
    * - f at -1.0 V, extracted
-     - 135.82 MHz
+     - 135.83 MHz
      - 107.65 MHz
-     - 170.04 MHz
+     - 170.05 MHz
    * - f at -1.0 V, schematic
-     - 178.34 MHz
+     - 178.33 MHz
      - 141.69 MHz
-     - 222.47 MHz
-   * - drop, extracted
-     - 15.5%
-     - 17.5%
-     - 13.4%
-   * - drop, schematic
-     - 14.5%
-     - 16.5%
-     - 12.6%
-   * - counts per volt near lock, extracted
-     - 20.6
-     - 18.9
-     - 21.8
-   * - f0 x 800 ns, extracted
-     - 128.6
-     - 104.4
-     - 157.0
+     - 222.46 MHz
    * - PCODE from the lock bench
      - 129
      - 104
      - 156
-   * - target, K = 60
-     - 120
-     - 97
-     - 146
-   * - VBB at lock
+   * - VBB at lock, K = 60
      - -0.393 V
      - -0.410 V
      - -0.489 V
-   * - ring power, extracted
-     - 0.130 mW
-     - 0.096 mW
-     - 0.179 mW
 
-The extracted columns come from the tuning bench in the CI run of commit 009b1e9 on a clean clone (`.ci/run`, 2026-12-22). The schematic columns come from
-`signoff sim signoff/junwell.toml tuning --schematic` at each corner on the same netlist,
-2026-12-22.
+The extracted figures come from the model bench of the CI run, and the schematic figures from
+`signoff sim signoff/junwell.toml model --schematic` on the same commit. The plot is drawn by
+doc/plot_rate.py from those two runs. `make model-plots` makes both runs and both plots.
 
-Pump clock
-----------
+Pumps and pump clock
+--------------------
 
 The pump clock is a current-starved ring running at twice the output rate into a kit toggle
-flop, so that each output phase is one whole ring period. When the rate goes to 000 it
-finishes its high phase and stops low. This table and the start-up row come from
-`signoff sim signoff/junwell.toml pump_clk startup` at each corner on 2026-12-22, after the
-last wire estimates of the clock's reset delay were added, except the mismatch row, which
-comes from the CI run.
+flop, so each output phase is one whole ring period and the duty cycle is 50%. When the rate
+goes to 000 it finishes its high phase and stops low. Its power at rate 111 is 55.1 uW at
+ff_hot, where it runs at 58 MHz, over the project's 50 uW row.
 
-.. list-table:: Pump clock
-   :header-rows: 1
+The negative pump is a one-stage Dickson with two anti-phase branches and charge-transfer
+switches. Its NMOS sit in a p-well on VBB and its PMOS in an n-well on VSS. While stopped it
+parks its n+ nodes on VBB. Its open-circuit level is -1.33, -1.30 and -1.36 V at tt, ss_cold
+and ff_hot (pump_neg bench), which keeps the ring inside its model's body-bias range.
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - rate 001
-     - 13 to 18 MHz
-     - 15.4 MHz
-     - 14.6 MHz
-     - 14.0 MHz
-   * - rate 011
-     - 26.4 to 39.6 MHz
-     - 35.8 MHz
-     - 30.3 MHz
-     - 34.6 MHz
-   * - rate 111
-     - 40 to 60 MHz
-     - 57.7 MHz
-     - 45.5 MHz
-     - 58.4 MHz
-   * - duty cycle at 001, 011 and 111
-     - 45 to 55%
-     - 50.0, 50.0, 50.0%
-     - 50.1, 50.1, 50.1%
-     - 49.9, 49.9, 49.7%
-   * - shortest last pulse at a stop
-     - at least 90% of a high phase
-     - 98.4%
-     - 98.8%
-     - 98.1%
-   * - first period error
-     - within 5%
-     - -1.69%
-     - -1.31%
-     - -1.75%
-   * - power at rate 111
-     - at most 50 uW
-     - 39.4 uW
-     - 26.5 uW
-     - 55.1 uW
-   * - sigma/mean of rate 001, 30 samples
-     - at most 11.6%
-     - 11.57%
-     - 
-     - 
+The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
+can't lift the well above ground. It also holds the zero clamp, which pulls the well from
+-1.0 V to within 10 mV of ground in 183 to 192 ns.
 
-At tt the 30 mismatch samples give sigma/mean of 8.9% at rate 011 and
-7.0% at rate 111. The bound of 11.6% at rate 001 keeps a clock 3 sigma fast
-under a move of 2 counts in one window, at the 6 mV step of the loop budget and the extracted
-ring's 20.6 counts per volt at tt. The figure meets it by a small margin. Read with the largest
-step (7.8 mV) and the steepest slope (21.8 counts per volt at ff_hot), the loop budget is
-already exceeded by a rate-001 clock at 14.7 MHz, which signoff/pending lists for the loop
-model. The power row is missed at ff_hot, where the clock runs at
-58 MHz. The rates miss their bands where the resistor and capacitor corner is opposite to the
-MOS corner (doc/crossings.rst).
-
-Negative pump
--------------
-
-.. list-table:: Negative pump, into 20 pF
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - open-circuit level
-     - -1.8 to -1.2 V
-     - -1.33 V
-     - -1.30 V
-     - -1.36 V
-   * - step per cycle at -0.2 V
-     - at least 4.2 mV
-     - 7.0 mV
-     - 5.9 mV
-     - 7.3 mV
-   * - step per cycle at -0.45 V
-     - 4.2 to 7.8 mV
-     - 5.7 mV
-     - 5.1 mV
-     - 5.8 mV
-   * - forward voltage from a start at 0 V
-     - at most 100 mV
-     - 181 mV
-     - 230 mV
-     - 98 mV
-   * - forward voltage in steady pumping at -0.45 V
-     - at most 100 mV
-     - 153 mV
-     - 197 mV
-     - 94 mV
-   * - forward voltage at a stop at rate 001
-     - at most 100 mV
-     - 89 mV
-     - 169 mV
-     - 84 mV
-   * - forward voltage while parked and the well rises
-     - at most 100 mV
-     - 34 mV
-     - 28 mV
-     - 54 mV
-   * - forward voltage pumping at -1.0 V and its stop
-     - at most 100 mV
-     - 88 mV
-     - 192 mV
-     - 91 mV
-   * - power at 50 MHz
-     - at most 60 uW
-     - 44.8 uW
-     - 39.4 uW
-     - 50.1 uW
-
-This table comes from `signoff sim signoff/junwell.toml pump_neg` at each corner on
-2026-12-22, after the bench's clock selector became a kit multiplexer. A forward voltage is the largest of the voltages by which an n+ node in the pump's p-well
-falls below VBB or a p+ node in its n-well rises above VSS. The pump bench drives the pump with
-the real pump clock. While stopped, the pump parks its n+ nodes on VBB.
-
-Return pump
------------
-
-.. list-table:: Return pump and clamp
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - step per cycle at -0.05 V
-     - 1.0 to 1.6%
-     - 1.27%
-     - 1.43%
-     - 1.10%
-   * - step per cycle at -0.45 V
-     - 1.0 to 1.6%
-     - 1.29%
-     - 1.42%
-     - 1.13%
-   * - step per cycle at -1.0 V
-     - 1.0 to 1.6%
-     - 1.28%
-     - 1.25%
-     - 1.24%
-   * - highest VBB, 4 us at 50 MHz from -20 mV
-     - at most 0 mV
-     - -2.2 mV
-     - -1.6 mV
-     - -3.2 mV
-   * - leakage of the stopped pump at -1.0 V
-     - under 5 nA
-     - 0.007 nA
-     - 0.006 nA
-     - 0.029 nA
-   * - clamp, -1.0 V to within 10 mV of ground
-     - 
-     - 186 ns
-     - 183 ns
-     - 192 ns
-
-Whole circuit
--------------
-
-.. list-table:: Whole circuit, rows of the project
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - recovery from -1.0 V, late error
-     - at most 2 counts
-     - 1
-     - 2
-     - 2
-   * - largest error seen during recovery
-     - at least 4 counts
-     - 8
-     - 8
-     - 8
-   * - highest VBB during recovery
-     - at most 0 mV
-     - -315 mV
-     - -302 mV
-     - -365 mV
-   * - pump junction forward voltage, lock
-     - at most 100 mV
-     - 239 mV
-     - 198 mV
-     - 162 mV
-   * - pump junction forward voltage, recovery
-     - at most 100 mV
-     - 238 mV
-     - 200 mV
-     - 170 mV
-
-Unmet rows
+Controller
 ----------
 
-The pump junction rows are not met. At tt and ss_cold the negative pump's branches pass their
-rails by up to 230 mV from a start at 0 V, through switch gate kicks while the well is near
-0 V. At ss_cold, in steady pumping, branch_b also falls below VBB when its transfer switch
-opens before the slow restore switch closes. In the whole circuit the two branches rise above
-ground on the p+ drains of their restore switches. doc/failures.rst gives the attempts, and
-signoff/pending lists each row with its figure. The pump clock's power at ff_hot, its rates at
-two crossings and the return pump's deep step at one crossing are listed there too.
+rtl/junwell_ctrl.sv holds the 9-bit ring counter, which saturates at 511, in the ring domain,
+and the window timer, the state machine, the K synchroniser, the target multiply, the rule
+table, the LOCK and LIMIT rules and the output registers in the REF domain.
+
+The self-checking bench (bench/ctrl_bench.sv) runs the controller in Icarus around a
+behavioural loop (bench/ctrl_loop.sv), in which the ring's rate follows the well and each pump
+moves the well on each of its clock cycles. Monitors check on every REF period that one pump
+at most runs, only inside the gate, at the rate of the rule table, and that LOCK, LIMIT, the
+clamp and the target follow their rules.
+
+.. list-table:: Controller bench cases (ctrl_bench, CI run)
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Checks
+   * - normal_lock
+     - PCODE, the clamp, the target and LOCK from zero bias
+     - 27
+   * - approach_from_below
+     - the return pump from a well at -1.0 V, and LOCK
+     - 18
+   * - orbit
+     - errors of -2, 0, +2, 0 and every table boundary, window by window
+     - 86
+   * - en_drop
+     - EN falling in each of the 22 periods of ZERO and COUNT0
+     - 183
+   * - hold
+     - refresh every 256 periods of hold over 2 ms, and resume
+     - 27
+   * - first_count_after_hold
+     - the first refresh and resume counts see the ring's new rate
+     - 17
+   * - k_step
+     - K changes at every phase of a window, through one-period glitches
+     - 158
+   * - k_zero
+     - LIMIT after four far, still windows, and no pump after it
+     - 21
+   * - dead_ring
+     - counts of 0, 20 and 31 raise LIMIT, 32 passes
+     - 31
+   * - reset_mid_track
+     - the clamp closes at once and the controller calibrates again
+     - 26
+
+The reset test (bench/ctrl_reset.sv) drives EN and K unknown during reset and checks all 19
+output bits for unknown values and for their reset values, through power-up, a reset while
+tracking and a 10 ns reset pulse.
+
+flow/run.sh takes the controller through the kit's stock OpenROAD flow on sky130hd at the
+slow corner ss_n40C_1v60 and the fast corner ff_n40C_1v95, which bound 1.71 to 1.89 V and -40
+to 85 C. REF is constrained at 50 ns and the ring clock at 4.76 ns (210 MHz) at both corners,
+with a 5% derate early and late. The gate enters the ring domain through two flops, and the
+count is read two REF periods after it stops, so both crossings are bounded by a maximum delay.
+
+.. list-table:: Routed controller (ctrl_flow, CI run)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack, slow corner (the 9-bit ring counter)
+     - 0.381 ns
+   * - worst hold slack, fast corner
+     - 0.153 ns
+   * - detailed-route violations
+     - 0
+   * - cells, with 330 taps
+     - 1,393
+   * - cell area
+     - 10,990 um2
+   * - power at the flow's default activity, ring clock at 210 MHz throughout
+     - 0.368 mW slow, 0.552 mW fast
+
+The flow's power figure assumes the ring clock runs at 210 MHz all the time. In use the ring
+runs at 130 to 196 MHz and only while EN is high or a refresh runs, so this is a bound, not a
+typical figure. It is not part of the power row, which covers the transistor-level circuit.
+
+Unmet rows and known limits
+---------------------------
+
+signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
+the attempts.
+
+- The pump junction rows are not met. At tt and ss_cold the negative pump's branches pass
+  their rails by up to 230 mV from a start at 0 V, and in steady pumping at ss_cold branch_b
+  falls below VBB when its transfer switch opens before the slow restore switch closes. In
+  the whole circuit the two branches rise above ground on the p+ drains of their restore
+  switches, by up to 240 mV.
+- The pump clock's power at ff_hot is 55.1 uW against 50 uW.
+- One window at rate 001 moves the count up to 2.48 counts, over the plan's 2-count budget.
+- A target 4 to 7 counts beyond the pump's floor raises neither LOCK nor LIMIT.
+- At the crossings of the specification's ranges, the pump clock's rates leave their bands
+  where the resistor corner is opposite to the MOS corner, and the return pump's deep step is
+  0.92% at ss_cold_rc_low.
+- The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
+- The lock bench takes 17 to 20 minutes of ngspice at each corner against the 15-minute aim.

@@ -95,7 +95,8 @@ def table(rows, values, title):
         if figures is None:
             raise ValueError(f"the run has no figure for row {row['name']}")
         bench = row["figure"].split(".")[0]
-        lines.append(f"   * - {row['name']}: {row.get('about', '')}")
+        about = row.get("about", "").replace("|", "\\|")
+        lines.append(f"   * - {row['name']}: {about}")
         lines.append(f"     - {limit_text(row)}")
         for corner in CORNERS:
             lines.append(f"     - {figure_text(row, figures[corner]) if corner in figures else ''}")

@@ -60,10 +60,11 @@ SystemVerilog, which runs inside ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-The datasheet in doc/datasheet.rst gives every row, doc/crossings.rst the block benches at the
-crossings of the specification's ranges, doc/run_times.rst the ngspice run times,
-doc/design_review.rst the review's cases with the runs that cover them, and doc/failures.rst
-each design failure with its cause and fix.
+The datasheet in doc/datasheet.rst gives the start-up sequence, the range of K, every row with
+its figure at each corner, the loop model and the controller's bench and flow.
+doc/crossings.rst gives the block benches at the crossings of the specification's ranges,
+doc/run_times.rst the ngspice run times, doc/design_review.rst the review's cases with the
+runs that cover them, and doc/failures.rst each design failure with its cause and fix.
 
 ![VBB and the ring count during the lock at tt](doc/lock_tt.png)
 
@@ -72,46 +73,36 @@ each design failure with its cause and fix.
 | lock: late error, K = 60 | at most 2 counts | 1 | 1 | 1 | met |
 | lock time | at most 8 us (stretch 5 us) | 3.07 us | 3.07 us | 3.07 us | met |
 | PCODE | 64 to 255 | 129 | 104 | 156 |  |
-| VBB at lock |  | -0.393 V | -0.410 V | -0.489 V |  |
 | calibration power | at most 0.5 mW at tt | 0.145 mW | 0.104 mW | 0.197 mW | met |
 | tuning: drop at -1.0 V | at least 8% (stretch 15%) | 15.5% | 17.5% | 13.4% | met, stretch missed at ff_hot |
 | matching: sigma/mean of f0, 30 samples | at most 1.0% | 0.32% |  |  | met |
 | hold: droop in 10 us at 85 C | at most 20 mV | 5.1 mV | 5.1 mV | 5.3 mV | met |
 | ring start-up | at most 50 ns | 12.6 ns | 15.5 ns | 10.3 ns | met |
 | pump clock start-up | at most 200 ns | 78.5 ns | 84.5 ns | 84.6 ns | met |
-| recovery from -1.0 V: late error | at most 2 counts | 1 | 2 | 2 | met |
-| pump junction forward voltage, whole circuit | at most 100 mV | 239 mV | 198 mV | 162 mV | not met |
-| agreement of model and transistors | within 2 counts |  |  |  | not built |
+| agreement: model minus transistors, late count | within 2 counts at tt | 0.71 |  |  | met |
+| model: worst late error of 1000 draws | at most 2 counts | 2 | 2 | 2 | met |
+| controller bench: failures of 594 checks | 0, at least 100 checks | 0 |  |  | met |
+| reset test: unknown output bits of 12,749 | 0, at least 10 checked | 0 |  |  | met |
+| routed controller: setup and hold slack, 5% derate | at least 0 ns | 0.381, 0.153 ns |  |  | met |
+| routed controller: route violations | 0 | 0 |  |  | met |
+| pump junction forward voltage, whole circuit | at most 100 mV | 240 mV | 199 mV | 158 mV | not met |
 
-Every figure above comes from the run of `.ci/run` on a clean clone of commit 009b1e9 on
-2026-12-22, with the drawn ring's extracted netlist and the other blocks as schematics with
-estimated wire loads. That run ended in SIGNOFF OPEN for signoff/junwell.toml and
-signoff/crossings.toml and SIGNOFF PASS for signoff/ring.toml, and took 34 minutes on eight
-cores. Every row of the project's own (pump clock, negative pump, return pump, recovery) is in
-signoff/junwell.toml, and signoff/pending lists every row and part that is not met or not
-built, with its reason.
+The controller's rows run once and stand in the tt column, and the flow's slack is the worst
+over its slow and fast corners. Every figure above comes from the run of `.ci/run` on a clean
+clone of commit 873bef6, with the drawn ring's extracted netlist and the other blocks as
+schematics with estimated wire loads. signoff/pending lists every row and part that is not
+met, with its reason.
 
 The replica ring is drawn by layout/ring.py and passes DRC in the kit's KLayout deck and in
-Magic's full rules, and LVS. The schematic carries no wire estimates, so it runs about 30%
-faster than the drawn ring.
+Magic's full rules, and LVS.
 
 ![The drawn replica ring](doc/ring_layout.png)
-
-| ring frequency | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| f0, extracted | 160.72 MHz | 130.53 MHz | 196.30 MHz |
-| f0, schematic | 208.68 MHz | 169.64 MHz | 254.45 MHz |
-| f at -1.0 V, extracted | 135.82 MHz | 107.65 MHz | 170.04 MHz |
-| f at -1.0 V, schematic | 178.34 MHz | 141.69 MHz | 222.47 MHz |
-
-The extracted figures come from the tuning bench in the same CI run. The schematic figures
-come from `signoff sim signoff/junwell.toml tuning --schematic` at each corner on the same
-day and netlist.
 
 ## Use
 
 You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13,
-Magic, Netgen, KLayout with its Python module, GNU make, Python 3 and the sign-off command
+Magic, Netgen, KLayout with its Python module, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and Yosys, GNU make, Python 3 and the sign-off command
 `signoff`, which this project needs and does not contain. Set `PYTHON_EXE` to a Python that
 imports `klayout.db`. Only a final line of SIGNOFF PASS from `signoff run` means that the
 design is signed off. SIGNOFF OPEN means that every failing item is listed in
@@ -138,6 +129,11 @@ make test
 | `make layout` | writes build/layout/ring.gds from layout/ring.py |
 | `make layout-plot` | draws doc/ring_layout.png from that layout |
 | `make crossings` | runs the block benches at the crossings and writes doc/crossings_table.rst |
+| `make model-plots` | runs the model bench at every corner on the extracted and the schematic ring, and draws doc/ring_rate.png and doc/model_error.png |
+| `make plots` | draws every plot of the datasheet |
+| `make results-table RUN="..."` | writes doc/results_table.rst from the last `signoff run` in build/signoff |
+| `make zero-k` | runs the whole circuit with K = 0 at ff_hot for 20 us |
+| `bash flow/run.sh` | takes the controller through the OpenROAD flow into build/flow |
 
 | configuration | what it holds |
 |---|---|
