@@ -110,7 +110,7 @@ calibration. After RST_N rises, the controller waits for EN.
    * - Each tracking window of 18 periods ends
      - 25 + 18 n
      - 1.27 + 0.9 n us
-   * - LOCK rises after two windows in a row with abs(e) <= 2 (lock bench at tt)
+   * - LOCK rises after two windows in a row with abs(e) <= 2 (lock bench at tt, CI run)
      -
      - 3.97 us
 
@@ -154,7 +154,8 @@ window, so a refresh starts every 276 REF periods (13.8 us). When EN rises again
 runs its 2 clearing periods and tracking resumes without a new PCODE. The pump of a refresh
 window and of the first window after resume is chosen from the last count before the hold.
 Only RST_N starts a new PCODE measurement. Released with EN already high, it gives PCODE about
-26.5 REF periods later.
+26.5 REF periods later, because the reset synchroniser comes before the enable's (counted
+from the controller's registers).
 
 K is synchronised, taken only after two equal samples, and applied at a window boundary. If
 abs(e) >= 8 persists for four windows while the count moves by at most 1, the controller
@@ -195,7 +196,8 @@ loop pumping at the well's floor with neither LOCK nor LIMIT, because LIMIT need
 8 or more (K = 50 at tt, 48 and 49 at ss_cold and 52 at ff_hot in the sweep). A target above
 PCODE is out of reach the other way, and the return pump then holds the well at 0 V.
 
-The whole circuit with K = 0 at ff_hot (make zero-k) raised LIMIT 10.27 us after EN and
+The whole circuit with K = 0 at ff_hot (make zero-k, run on 2026-12-23 with the deck and
+netlists of commit 873bef6) raised LIMIT 10.27 us after EN and
 stopped the pump 10.17 us after EN, with the well no lower than -1.259 V. The ring's devices
 are modelled down to -1.95 V of body bias.
 
@@ -220,8 +222,8 @@ the crossings of the specification's ranges are in doc/crossings.rst.
 
 .. include:: results_table.rst
 
-The controller bench made 594 checks with 0 failures, and the reset test checked 12,749
-output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
+In the CI run the controller bench made 594 checks with 0 failures, and the reset test checked
+12,749 output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
 The netlist column says what each bench simulates. signoff's own table calls every figure of
 this configuration a schematic figure, because the configuration is of kind models, but the
 ring in those benches is the extracted one.
@@ -281,7 +283,7 @@ from 100 MHz to 10 GHz and divided by the slope of the stage's edge, because ngs
 periodic noise analysis and its devices are silent in transient. Over an 800 ns gate it moves
 a count by about 0.003 counts, against 0.5 counts of quantisation. The model uses each rate's
 own step, because the negative step depends on the rate (7.0, 6.7 and 5.4 mV at -0.45 V at tt
-for rates 001, 011 and 111).
+for rates 001, 011 and 111, in the model bench of the CI run).
 
 The model runs 1000 draws at each corner with a fixed seed. Each draw takes a random start
 phase, the jitter, a mismatch scale on the ring's rate from the measured sigma, and pump clock
@@ -337,7 +339,8 @@ The agreement bench runs the same block simulations and the model at tt, then th
 circuit on transistors. The model's mean late count is 120.05 and the transistors' is 119.33,
 so count_error is 0.71 counts, within the 2 counts of the agreement row. The model moves the
 well 5 to 9% further per negative window than the whole circuit, because it leaves out the
-pump's start and stop kicks of about 2 mV.
+pump's start and stop kicks of about 2 mV (the model's windows against the lock bench's window
+log at tt, runs of 2026-12-23 on the netlists of commit 873bef6).
 
 Replica ring
 ------------
@@ -395,16 +398,16 @@ Pumps and pump clock
 The pump clock is a current-starved ring running at twice the output rate into a kit toggle
 flop, so each output phase is one whole ring period and the duty cycle is 50%. When the rate
 goes to 000 it finishes its high phase and stops low. Its power at rate 111 is 55.1 uW at
-ff_hot, where it runs at 58 MHz, over the project's 50 uW row.
+ff_hot, where it runs at 58 MHz, over the project's 50 uW row (pump_clk bench, CI run).
 
 The negative pump is a one-stage Dickson with two anti-phase branches and charge-transfer
 switches. Its NMOS sit in a p-well on VBB and its PMOS in an n-well on VSS. While stopped it
 parks its n+ nodes on VBB. Its open-circuit level is -1.33, -1.30 and -1.36 V at tt, ss_cold
-and ff_hot (pump_neg bench), which keeps the ring inside its model's body-bias range.
+and ff_hot (pump_neg bench, CI run), which keeps the ring inside its model's body-bias range.
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. It also holds the zero clamp, which pulls the well from
--1.0 V to within 10 mV of ground in 183 to 192 ns.
+-1.0 V to within 10 mV of ground in 183 to 192 ns (pump_ret bench, CI run).
 
 Controller
 ----------

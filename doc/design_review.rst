@@ -77,7 +77,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        COUNT0), k_step (K steps 31 to 32 and 60 to 50 through a one-period
        glitch at all 18 phases of a window) and k_zero (LIMIT after four far,
        still windows, no pump after it) of ctrl_bench, in CI. The whole
-       circuit with K = 0 at ff_hot for 20 us (make zero-k) raised LIMIT
+       circuit with K = 0 at ff_hot for 20 us (make zero-k, run on 2026-12-23
+       with the deck of commit 873bef6) raised LIMIT
        10.27 us after EN and stopped the pump, with the well no lower than
        -1.259 V.
    * - R7
@@ -123,7 +124,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - devices outside their model
      - VBB never below -1.8 V, set by the pump's open circuit.
      - pump_neg voc_v at ff_hot (-1.36 V), in CI. The whole circuit with
-       K = 0 at ff_hot for 20 us (make zero-k) went no lower than -1.259 V,
+       K = 0 at ff_hot for 20 us (make zero-k, 2026-12-23) went no lower than
+       -1.259 V,
        because LIMIT stopped the pump 10.17 us after EN.
    * - R13
      - Default bridge thresholds clock every edge twice.

@@ -362,7 +362,8 @@ Loop model
 ----------
 
 LIMIT missed for a target just out of reach
-   The model bench's K sweep found targets that the well can't reach but that
+   The model bench's K sweep (CI run of commit 873bef6) found targets that the
+   well can't reach but that
    never raise LIMIT: K = 50 at tt, 48 and 49 at ss_cold, and 52 in most
    draws at ff_hot. At the negative pump's floor the error settles at -7 to
    -3 counts, and the controller's rule asks for an error of 8 or more in four
@@ -377,7 +378,8 @@ LIMIT missed for a target just out of reach
 Rate-001 step of the plan's loop budget
    One window of the negative pump at rate 001, with the pump clock at the top
    of its band, moves the count by 2.45 counts at tt and 2.48 at ss_cold
-   (model bench, draws with the clock within +-20% of its measured rate),
+   (model bench in the CI run of commit 873bef6, draws with the clock within
+   +-20% of its measured rate),
    against the 2 counts of the plan's budget. The plan assumed 15 counts per
    volt, and the extracted ring gives 18.9 to 21.8. The step at rate 001 is
    also larger than at rate 111 (7.0 against 5.4 mV at -0.45 V at tt), because
@@ -390,8 +392,9 @@ Rate-001 step of the plan's loop budget
 Return pump faster at rate 001 at ff_hot
    At ff_hot and -1.0 V the return pump moves the well 2.05% of its level per
    cycle at rate 001 against 1.26% at rate 111 (block runs of the model
-   bench). A short run showed the well rising about 0.2 mV/ns, about 4 uA,
-   through each phase. The likely cause is the idle transfer PMOS, whose gate
+   bench in the CI run of commit 873bef6). A short run of the return pump
+   alone at ff_hot on 2026-12-23 showed the well rising about 0.2 mV/ns,
+   about 4 uA, through each phase. The likely cause is the idle transfer PMOS, whose gate
    rests at VBB while its restored share node sits near 0 V, so it conducts
    from ground into the well through the closed restore switch. Not traced
    further. The pump_ret rows are judged at 50 MHz and are met, and the model
@@ -402,5 +405,6 @@ Pump kicks not in the model
    stops, and at rate 111 skips its first clock cycle. The model takes the
    steady step per cycle, so it moves the well 5 to 9% further per negative
    window than the whole circuit (first window at tt, 305 mV in the model
-   against 280 mV in the lock bench). The agreement row is met with it
-   (count_error 0.714 at tt, agreement bench run of 2026-12-23).
+   against 280 mV in the lock bench, runs of 2026-12-23 on the netlists of
+   commit 873bef6). The agreement row is met with it (count_error 0.714 at
+   tt, agreement bench in the CI run of commit 873bef6).

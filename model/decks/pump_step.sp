@@ -34,6 +34,8 @@ cwell_neg well_neg 0 20p
 cwell_ret well_ret 0 20p
 
 * Hold both wells at their start levels until the pumps start
+* The switches sit on the bench's well loads, outside the pumps, and open 10 ns before the
+* pumps start, so no ideal part acts while a step is measured.
 vstart_neg start_neg 0 @NEG_LEVEL@
 vstart_ret start_ret 0 @RET_LEVEL@
 vrelease release 0 pwl(0 1 90n 1 90.2n 0)
