@@ -8,6 +8,7 @@ module ctrl_bench;
     localparam real LIMIT_NS = 6.0e6;
     localparam int  WINDOW   = 18;
     localparam int  GATE     = 16;
+    localparam int  STALL    = 10;
 
     // Name the monitors, one bit each in a case's mask of those that must run
     localparam int BOTH_PUMPS = 0;
@@ -178,6 +179,9 @@ module ctrl_bench;
     bit         compare_next = 1'b0;
     int         near_run = 0;
     int         far_run = 0;
+    int         stall_run = 0;
+    int         anchor_ref = 0;
+    bit         stall_down_ref = 1'b0;
     bit         lock_ref = 1'b0;
     bit         limit_ref = 1'b0;
     logic [4:0] pump_now = '0;
@@ -195,7 +199,7 @@ module ctrl_bench;
     event window_done;
 
     always @(negedge ref_clk) begin : sample
-        bit pump_on, near, loose, far, still, en_low;
+        bit pump_on, near, loose, far, still, en_low, lock_before, down, pushing, moved;
         int error, count;
 
         pump_now = {rate, dn_en, up_en};
@@ -211,6 +215,7 @@ module ctrl_bench;
             compare_next = 1'b0;
             near_run     = 0;
             far_run      = 0;
+            stall_run    = 0;
             lock_ref     = 1'b0;
             limit_ref    = 1'b0;
         end else if (pcode_valid === 1'b1 && !last_valid) begin
@@ -253,6 +258,7 @@ module ctrl_bench;
             if (int'(dut.target) != target_last) begin
                 limit_ref = 1'b0;
                 far_run   = 0;
+                stall_run = 0;
             end
             note(LOCK_RULE, lock === lock_ref);
             note(LIMIT_RULE, limit === limit_ref);
@@ -272,6 +278,7 @@ module ctrl_bench;
             loose = (error >= 4) || (error <= -4);
             far   = (error >= 8) || (error <= -8);
             still = (count - count_last <= 1) && (count_last - count <= 1);
+            lock_before = lock_ref;
             if (near) begin
                 if (near_run >= 1) lock_ref = 1'b1;
                 if (near_run < 2) near_run = near_run + 1;
@@ -284,6 +291,18 @@ module ctrl_bench;
                 end
                 if (far_run < 4) far_run = far_run + 1;
             end else far_run = 0;
+            down    = (error <= -2);
+            pushing = (down || error >= 2) && !lock_before;
+            moved   = down ? (anchor_ref - count >= 2) : (count - anchor_ref >= 2);
+            if (!pushing) stall_run = 0;
+            else if (stall_run == 0 || stall_down_ref != down || moved) begin
+                anchor_ref     = count;
+                stall_down_ref = down;
+                stall_run      = 1;
+            end else if (stall_run == STALL) begin
+                limit_ref = 1'b1;
+                lock_ref  = 1'b0;
+            end else stall_run = stall_run + 1;
             error_last   = error;
             count_last   = count;
             target_last  = dut.target;
@@ -379,12 +398,15 @@ module ctrl_bench;
         rst_n = 1'b0;
         en    = 1'b0;
         k     = 6'(fraction);
-        loop.f0_hz      = f0_hz;
-        loop.freeze     = 1'b0;
-        loop.edge_shift = 0;
-        loop.vbb        = 0.0;
-        loop.vbb_low    = 0.0;
-        loop.vbb_high   = 0.0;
+        loop.f0_hz          = f0_hz;
+        loop.floor_v        = loop.NEG_FLOOR_V;
+        loop.headroom_share = loop.NEG_STEP_V / (0.0 - loop.NEG_FLOOR_V);
+        loop.ret_fraction   = loop.RET_FRACTION;
+        loop.freeze         = 1'b0;
+        loop.edge_shift     = 0;
+        loop.vbb            = 0.0;
+        loop.vbb_low        = 0.0;
+        loop.vbb_high       = 0.0;
         periods(4);
         #2;
         rst_n = 1'b1;
@@ -1011,6 +1033,83 @@ module ctrl_bench;
         end_case(ALWAYS);
     endtask
 
+    // Case 11: a well that stops short of the target
+    // The floor of the loop's negative pump is raised so that the count settles short_by and a
+    // half counts above the target, and the gate reads it short_by or short_by + 1 counts short.
+    // Near its floor the drawn pump moves the well about 1% of its headroom a cycle at rate 001
+    // (2.8 mV at 0.3 V from the floor at tt in the model bench), so the loop's pump does the same.
+    task automatic stop_short(input int short_by, input bit locks);
+        bit  found, lock_seen, limit_seen;
+        int  n, target;
+        real t_en, floor_count;
+
+        restart(160.0e6, 50);
+        raise_en(t_en);
+        wait_valid(40, found);
+        target = dut.target;
+        floor_count = target + short_by + 0.5;
+        loop.floor_v = (floor_count / (loop.f0_hz * GATE * REF_NS * 1.0e-9) - 1.0) / loop.RING_PER_V;
+        loop.headroom_share = 0.01;
+
+        n = 0;
+        lock_seen = 1'b0;
+        limit_seen = 1'b0;
+        while (n < 60 && !limit_seen) begin
+            @(window_done);
+            n = n + 1;
+            if (lock === 1'b1) lock_seen = 1'b1;
+            if (limit === 1'b1) limit_seen = 1'b1;
+        end
+        $display("ctrl_bench: %0d short: PCODE %0d, target %0d, count %0d after %0d windows, LOCK %0b, LIMIT %0b",
+                 short_by, pcode, target, w_count, n, lock, limit);
+        if (locks) begin
+            check(lock_seen && !limit_seen,
+                  $sformatf("%0d short: LOCK rises and LIMIT stays low over 60 windows", short_by));
+        end else begin
+            check(limit_seen, $sformatf("%0d short: LIMIT rises within 60 windows, took %0d", short_by, n));
+            check(!lock_seen, $sformatf("%0d short: LOCK stays low", short_by));
+            check(target - w_count <= -short_by,
+                  $sformatf("%0d short: LIMIT rises with the count above the floor, e %0d", short_by, target - w_count));
+        end
+    endtask
+
+    task automatic case_stop_short();
+        start_case("stop_short");
+        stop_short(3, 1'b0);
+        stop_short(5, 1'b0);
+        stop_short(7, 1'b0);
+        stop_short(1, 1'b1);
+        end_case(LOOP);
+    endtask
+
+    // Case 12: a return pump that stops moving the well
+    task automatic case_return_stops();
+        bit  found;
+        int  n, taken;
+        real t_en;
+
+        start_case("return_stops");
+        restart(160.0e6, 50);
+        raise_en(t_en);
+        wait_valid(40, found);
+        wait_lock(30, taken);
+        check(lock === 1'b1, $sformatf("LOCK rises at K 50, took %0d windows", taken));
+
+        // Raise the target 6 counts with a return pump that moves nothing
+        loop.ret_fraction = 0.0;
+        #2;
+        k = 6'd53;
+        n = 0;
+        while (limit !== 1'b1 && n < 40) begin
+            @(window_done);
+            n = n + 1;
+        end
+        check(limit === 1'b1 && lock === 1'b0, $sformatf("LIMIT rises within 40 windows, took %0d", n));
+        check(w_error >= 2 && w_error < 8, $sformatf("LIMIT rises near the target, e %0d", w_error));
+        $display("ctrl_bench: return_stops: LIMIT after %0d windows at e %0d", n, w_error);
+        end_case(LOOP);
+    endtask
+
     // Stop a run that hangs
     initial begin
         #(LIMIT_NS);
@@ -1032,6 +1131,8 @@ module ctrl_bench;
         case_k_zero();
         case_dead_ring();
         case_reset_mid_track();
+        case_stop_short();
+        case_return_stops();
         $display("ctrl_bench: done at %0.1f us", $realtime / 1000.0);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -31,6 +31,9 @@ module ctrl_loop #(
     // Let the bench change these while it runs
     real f0_hz;
     real vbb;
+    real floor_v;
+    real headroom_share;
+    real ret_fraction;
     bit  freeze;
     int  edge_shift;
 
@@ -42,17 +45,20 @@ module ctrl_loop #(
     real vbb_high;
 
     initial begin
-        f0_hz      = F0_HZ;
-        vbb        = 0.0;
-        freeze     = 1'b0;
-        edge_shift = 0;
-        ring_edges = 0;
-        neg_cycles = 0;
-        ret_cycles = 0;
-        vbb_low    = 0.0;
-        vbb_high   = 0.0;
-        ring_clk   = 1'b0;
-        pump_clk   = 1'b0;
+        f0_hz          = F0_HZ;
+        vbb            = 0.0;
+        floor_v        = NEG_FLOOR_V;
+        headroom_share = NEG_STEP_V / (0.0 - NEG_FLOOR_V);
+        ret_fraction   = RET_FRACTION;
+        freeze         = 1'b0;
+        edge_shift     = 0;
+        ring_edges     = 0;
+        neg_cycles     = 0;
+        ret_cycles     = 0;
+        vbb_low        = 0.0;
+        vbb_high       = 0.0;
+        ring_clk       = 1'b0;
+        pump_clk       = 1'b0;
     end
 
     // Find the ring frequency from the well level
@@ -129,13 +135,14 @@ module ctrl_loop #(
             pump_clk = 1'b1;
 
             // Step the well once a cycle
+            // The step is a share of the headroom to the floor, and the bench may change both.
             if (dn_en === 1'b1) begin
                 neg_cycles = neg_cycles + 1;
-                if (!freeze && vbb > NEG_FLOOR_V)
-                    vbb = vbb - NEG_STEP_V * (vbb - NEG_FLOOR_V) / (0.0 - NEG_FLOOR_V);
+                if (!freeze && vbb > floor_v)
+                    vbb = vbb - headroom_share * (vbb - floor_v);
             end else begin
                 ret_cycles = ret_cycles + 1;
-                if (!freeze) vbb = vbb - RET_FRACTION * vbb;
+                if (!freeze) vbb = vbb - ret_fraction * vbb;
             end
             if (vbb > 0.0) vbb = 0.0;
             note_level();

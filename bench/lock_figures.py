@@ -9,6 +9,7 @@ COUNT0 = 2
 TRACK = 3
 REFRESH = 5
 BAND = 2
+LATE_WINDOWS = 2
 FAILED_COUNTS = 511
 NEVER_US = 999.0
 
@@ -52,9 +53,11 @@ def lock_figures(rows, en_us, vbb_min_v, late_us):
     pcode = zero[0][2]
     target = track[0][3]
 
+    # Ask for two late windows, so that a settled count is seen to stay
     late = [row for row in track if row[0] > en_us + late_us]
-    if not late:
-        raise ValueError(f"no window ended after {late_us} us from enable")
+    if len(late) < LATE_WINDOWS:
+        raise ValueError(f"{len(late)} windows ended after {late_us} us from enable, "
+                         f"fewer than {LATE_WINDOWS}")
     late_error = max(abs(row[2] - row[3]) for row in late)
 
     settled_at = None

@@ -313,6 +313,48 @@ Deep step of the return pump at slow, cold, low capacitance
 Benches
 -------
 
+Whole-circuit runs too slow for CI (three attempts)
+   A clean-clone run of CI at commit 0d3b31c on another machine of this kind
+   took 106 minutes and timed out the three lock runs, the agreement bench
+   and the hold run at ff_hot at their 60-minute limits. The same commit took
+   47 minutes on the machine of its own CI run. Cause: the ring's edges hold
+   the time step near 10 ps, and every device of the macro is evaluated at
+   every step. In 0.45 us pieces of the lock deck at tt on 2026-12-23, the
+   pumps and the pump clock took about two thirds of the time (44 s a piece
+   with them, 14 s without), although they switch only inside a gate.
+
+   The first attempt let ngspice bypass devices whose terminals did not move.
+   It saved about 30% and moved the ring's zero-bias rate by 0.001%, but it
+   moved the hold droop at ff_hot from 5.292 to 5.424 mV and the junction
+   peaks of the pumps by up to 6.9 mV (recover at ff_hot, 162.3 against 169.2
+   mV), in runs of 2026-12-23 against the CI run of commit 873bef6. A lever
+   may move a figure by no more than its quantisation, so the benches of CI
+   don't use it. Runs of the recover bench at ss_cold with a maximum step of
+   99 in place of 100 ps moved the highest VBB by 2.4 mV and the junction
+   peak by 0.02 mV, so the bypass shift of the junction peaks is not noise.
+
+   The second attempt loosened the truncation tolerance to 7. It moved the
+   ring's zero-bias rate at tt by -0.6% (159.18 against 160.19 MHz) and PCODE
+   from 129 to 128, so the default stays.
+
+   The third attempt kept what moves no figure. The lock bench stops after
+   the second window that ends 8 us after EN, the recover bench after the
+   last window that its rows read, and the hold bench lets the step grow to
+   1 ns once the ring stops. That moved the hold droop at ff_hot by 0.014 mV.
+   Every time-out is at least four times its run, so that a slower machine
+   measures instead of timing out. doc/run_times.rst gives the figures and
+   times of the CI run, and signoff/pending keeps lock_run_time with what is
+   still over.
+
+A controller bench loop too weak near its floor
+   The first run of the stop_short case of the controller bench raised LIMIT
+   where the well stops 1 count short of the target, which must lock. Cause:
+   the bench's loop moved the well 0.4% of its headroom to the floor a cycle,
+   less than half of the drawn pump's share near its floor (2.8 mV at 0.3 V
+   from the floor at rate 001 at tt, model bench), so the count took more than
+   10 windows for its last 2 counts. Fix: the case sets the loop's share to
+   1%, as the drawn pump moves near its floor. The rule stayed as it was.
+
 Start-up bench too short for a slow pump clock
    At the crossing ff_hot_rc_high_low_supply the pump clock ran at 10.6 MHz,
    and the start-up bench's 600 ns held only six of the eight rises that it
@@ -368,12 +410,18 @@ LIMIT missed for a target just out of reach
    draws at ff_hot. At the negative pump's floor the error settles at -7 to
    -3 counts, and the controller's rule asks for an error of 8 or more in four
    still windows, so the pump runs at its floor with neither LOCK nor LIMIT.
-   Cause: the plan's rule sized the limit for a target far beyond reach. Not
-   mended. A rule on an error of 4 would also stop a reachable target deep in
-   the well, where one window at rate 011 moves the count about 1.2 counts and
-   quantisation can read it as still. The datasheet gives the range of K that
-   locks at each corner, and signoff/pending lists the case as
-   limit_near_floor.
+   Cause: the plan's rule sized the limit for a target far beyond reach. A
+   rule on an error of 4 would also stop a reachable target deep in the well,
+   where one window at rate 011 moves the count about 1.2 counts and
+   quantisation can read it as still. Fix: a stall rule beside the far rule,
+   which judges progress instead of the error. A pump that runs without LOCK
+   must move the count 2 counts toward the target within 10 windows of the
+   window that started the stretch. In sweeps of the model from K = 0 to 63
+   at tt, ss_cold and ff_hot on 2026-12-23 (block runs of the extracted ring,
+   100 draws for each K), no draw whose target lay within reach went more
+   than 4 windows without a 2-count move, so 10 windows leave a margin of more
+   than two. A first cut of 15 windows raised LIMIT as late as window 43 at
+   ss_cold in the same sweeps.
 
 Rate-001 step of the plan's loop budget
    One window of the negative pump at rate 001, with the pump clock at the top

@@ -20,6 +20,14 @@ FAR = 8
 LOOSE = 4
 NEAR = 2
 
+# Stall rule of LIMIT, as the controller numbers it
+# A pump that runs without LOCK must move the count STALL_COUNTS toward the target within
+# STALL_WINDOWS windows of the count it started from. Two counts, because a stopped count
+# reads one count either way. Ten windows, because no draw of the model's sweep whose target
+# lay within reach went more than 4 windows without such a move, at any corner.
+STALL_WINDOWS = 10
+STALL_COUNTS = 2
+
 # EN to the first REF edge that samples it, as in the lock bench
 # EN rises at 100 ns there, and the REF edge at 120 ns still finds the enable synchroniser
 # in reset, so the edge at 170 ns is the first to take it and the first gate opens 370 ns
@@ -167,6 +175,9 @@ class Controller:
         self.target = 0
         self.last_count = 0
         self.far_windows = 0
+        self.anchor = 0
+        self.stall_windows = 0
+        self.stall_down = 0
         self.near_windows = 0
         self.lock = 0
         self.limit = 0
@@ -210,7 +221,7 @@ class Controller:
         if loose:
             lock = 0
 
-        # Give up on a target that the well can't reach
+        # Give up far from a target on a count that stands still
         if far and still:
             if self.far_windows >= LIMIT_WINDOWS - 1:
                 self.limit = 1
@@ -218,6 +229,27 @@ class Controller:
             self.far_windows = min(self.far_windows + 1, LIMIT_WINDOWS)
         else:
             self.far_windows = 0
+
+        # Give up near the floor when a pump without LOCK stops moving the count
+        # The anchor is the count of the window that started the stretch, and a move of
+        # STALL_COUNTS toward the target starts a new stretch.
+        down = error <= -NEAR
+        pushing = (down or error >= NEAR) and not self.lock
+        if down:
+            moved = self.anchor >= count + STALL_COUNTS
+        else:
+            moved = count >= self.anchor + STALL_COUNTS
+        if not pushing:
+            self.stall_windows = 0
+        elif self.stall_windows == 0 or self.stall_down != int(down) or moved:
+            self.anchor = count
+            self.stall_down = int(down)
+            self.stall_windows = 1
+        else:
+            if self.stall_windows == STALL_WINDOWS:
+                self.limit = 1
+                lock = 0
+            self.stall_windows = min(self.stall_windows + 1, STALL_WINDOWS)
         self.lock = lock
         return error
 
@@ -315,6 +347,29 @@ def run_window(parameters, draw, vbb, pump, rate):
     return gate_cycles, window_cycles, vbb
 
 
+def floor_count(parameters, draw, rate="001"):
+    """Count at the negative pump's floor, where a window at rate no longer moves the well.
+
+    Rate 001 sets the floor that matters, because the controller pumps at that rate within
+    3 counts of its target. The well there is found by bisection between 0 V, where the pump
+    pulls the well down, and a level below the pump's last step, where only the leak moves it.
+    """
+    def net(vbb):
+        return run_window(parameters, draw, vbb, NEGATIVE, rate)[2] - vbb
+
+    high = 0.0
+    low = min(parameters.neg_step[rate].xs) - 0.5
+    if net(high) >= 0 or net(low) <= 0:
+        raise ValueError(f"the negative pump at rate {rate} has no floor between {low:.2f} and 0 V")
+    for _ in range(40):
+        middle = (high + low) / 2
+        if net(middle) < 0:
+            high = middle
+        else:
+            low = middle
+    return ring_rate(parameters, draw, (high + low) / 2) * GATE_S
+
+
 def jitter(parameters, rng, cycles, duration):
     """Ring phase wander in cycles over a stretch of cycles, from the period jitter."""
     if rng is None or parameters.period_jitter_s <= 0 or cycles <= 0:
@@ -408,6 +463,19 @@ def lock_rise_us(windows):
 
 def limit_raised(windows):
     return any(window.limit for window in windows)
+
+
+def limit_rise_windows(windows):
+    """Tracking windows up to the one whose decision first raised LIMIT, 0 for none."""
+    for number, window in enumerate(tracking(windows), start=1):
+        if window.limit:
+            return number
+    return 0
+
+
+def undecided(windows):
+    """A run that ends with neither LOCK nor LIMIT."""
+    return not windows[-1].lock and not limit_raised(windows)
 
 
 def random_draw(rng, mismatch_sigma, clock_band=0.2):

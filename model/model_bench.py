@@ -15,10 +15,11 @@ import loop  # noqa: E402
 
 K = 60
 DRAWS = 1000
-SWEEP_K = tuple(range(48, 64))
+SWEEP_K = tuple(range(64))
 SWEEP_DRAWS = 100
 SEED = 1
 END_US = 20.2
+SWEEP_END_US = 40.0
 CLOCK_BAND = 0.2
 LOCK_US = 8.0
 NOMINAL_RATE = "111"
@@ -61,14 +62,18 @@ def slow_windows(windows, ring_scale, parameters):
     return moves, steps, jumps
 
 
-def run_draws(parameters, k, count, rng, mismatch_sigma):
+def run_draws(parameters, k, count, rng, mismatch_sigma, end_us=END_US):
     """Run the loop over random draws and keep what each one gives."""
     results = []
     for _ in range(count):
         draw = loop.random_draw(rng, mismatch_sigma, CLOCK_BAND)
-        windows = loop.run(parameters, k, draw, END_US, rng)
+        windows = loop.run(parameters, k, draw, end_us, rng)
         moves, steps, jumps = slow_windows(windows, draw.ring_scale, parameters)
         results.append({
+            "draw": draw,
+            "target": windows[-1].target,
+            "undecided": int(loop.undecided(windows)),
+            "limit_windows": loop.limit_rise_windows(windows),
             "late_error_counts": loop.late_error(windows),
             "settle_us": loop.settle_us(windows),
             "pcode": windows[0].count,
@@ -79,6 +84,11 @@ def run_draws(parameters, k, count, rng, mismatch_sigma):
             "slow_jumps": jumps,
         })
     return results
+
+
+def within_reach(parameters, result):
+    """A target more than 2 counts above the count at the pump's floor in that draw."""
+    return result["target"] > loop.floor_count(parameters, result["draw"]) + loop.BAND
 
 
 def locks_every_draw(results):
@@ -224,21 +234,34 @@ def main():
             writer.writerow([result["late_error_counts"], f"{result['settle_us']:.4f}", result["pcode"]])
 
     # Sweep K
-    say(f"model: sweeping K from {SWEEP_K[0]} to {SWEEP_K[-1]}, {SWEEP_DRAWS} draws each")
+    say(f"model: sweeping K from {SWEEP_K[0]} to {SWEEP_K[-1]}, {SWEEP_DRAWS} draws each over "
+        f"{SWEEP_END_US:g} us, each target set against the count at that draw's pump floor at rate 001")
     sweep = {}
     with open(folder / "sweep.csv", "w", newline="") as file:
         writer = csv.writer(file)
-        writer.writerow(["k", "settle_worst_us", "settle_median_us", "late_error_worst_counts", "limit_draws"])
+        writer.writerow(["k", "settle_worst_us", "settle_median_us", "late_error_worst_counts", "limit_draws",
+                         "reachable_draws", "undecided_draws", "false_limit_draws", "limit_windows_worst"])
         for k in SWEEP_K:
             rng = np.random.default_rng([SEED, k])
-            sweep[k] = run_draws(parameters, k, SWEEP_DRAWS, rng, found.mismatch_sigma)
+            sweep[k] = run_draws(parameters, k, SWEEP_DRAWS, rng, found.mismatch_sigma, SWEEP_END_US)
+            for result in sweep[k]:
+                result["reachable"] = within_reach(parameters, result)
             settle = [result["settle_us"] for result in sweep[k]]
             row = [k, worst(settle), float(np.median(settle)),
                    worst(result["late_error_counts"] for result in sweep[k]),
-                   sum(result["limit"] for result in sweep[k])]
+                   sum(result["limit"] for result in sweep[k]),
+                   sum(result["reachable"] for result in sweep[k]),
+                   sum(result["undecided"] for result in sweep[k]),
+                   sum(result["limit"] and result["reachable"] for result in sweep[k]),
+                   max(result["limit_windows"] for result in sweep[k])]
             writer.writerow([f"{value:.4f}" if isinstance(value, float) else value for value in row])
             say(f"model: K {k} settles by {row[1]:.2f} us at worst, {row[2]:.2f} us in the median, "
-                f"late error {row[3]} counts at worst, LIMIT in {row[4]} draws")
+                f"late error {row[3]} counts at worst, LIMIT in {row[4]} draws by window {row[8]} at "
+                f"the latest, {row[5]} draws within reach, {row[6]} with neither LOCK nor LIMIT")
+    results = [result for results in sweep.values() for result in results]
+    figure("sweep_undecided_draws", sum(result["undecided"] for result in results))
+    figure("sweep_false_limit_draws", sum(result["limit"] and result["reachable"] for result in results))
+    figure("limit_windows_worst", max(result["limit_windows"] for result in results))
     k_lock_min, k_lock_max, k_limit_max = k_range(sweep)
     locking = [k for k, results in sweep.items() if locks_every_draw(results)]
     if locking and len(locking) != k_lock_max - k_lock_min + 1:

@@ -26,6 +26,8 @@ module junwell_ctrl (
     localparam int REFRESH_PERIODS = 256;
     localparam int MIN_COUNT       = 32;
     localparam int LIMIT_WINDOWS   = 4;
+    localparam int STALL_WINDOWS   = 10;
+    localparam int STALL_COUNTS    = 2;
 
     typedef enum logic [2:0] {IDLE, ZERO, COUNT0, TRACK, HOLD, REFRESH, FAILED} state_t;
 
@@ -111,6 +113,9 @@ module junwell_ctrl (
     logic [5:0] k_applied;
     logic [8:0] last_count;
     logic [2:0] far_windows;
+    logic [8:0] anchor;
+    logic [3:0] stall_windows;
+    logic stall_down;
     logic [1:0] near_windows;
     logic pumping;
     pump_t next_pump;
@@ -119,6 +124,7 @@ module junwell_ctrl (
     logic [8:0] first_target;
     logic signed [10:0] first_error;
     logic gate_closing, window_end, far, near, loose, still;
+    logic down, pushing, moved;
 
     assign error        = $signed({2'b00, target}) - $signed({2'b00, ring_count});
     assign first_target = scale(k_stable, ring_count);
@@ -130,26 +136,35 @@ module junwell_ctrl (
     assign loose        = (error >= 4) || (error <= -4);
     assign still        = (ring_count <= last_count + 9'd1) && (last_count <= ring_count + 9'd1);
 
+    // Compare with the anchor in ten bits, so that no sum wraps
+    assign down    = (error <= -2);
+    assign pushing = (down || error >= 2) && !lock;
+    assign moved   = down ? ({1'b0, anchor} >= {1'b0, ring_count} + 10'(STALL_COUNTS))
+                          : ({1'b0, ring_count} >= {1'b0, anchor} + 10'(STALL_COUNTS));
+
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
-            state        <= IDLE;
-            timer        <= '0;
-            hold_timer   <= '0;
-            waking       <= 1'b0;
-            gate         <= 1'b0;
-            ring_en      <= 1'b0;
-            clamp        <= 1'b1;
-            pcode        <= '0;
-            pcode_valid  <= 1'b0;
-            target       <= '0;
-            k_applied    <= '0;
-            last_count   <= '0;
-            far_windows  <= '0;
-            near_windows <= '0;
-            pumping      <= 1'b0;
-            next_pump    <= '0;
-            lock         <= 1'b0;
-            limit        <= 1'b0;
+            state         <= IDLE;
+            timer         <= '0;
+            hold_timer    <= '0;
+            waking        <= 1'b0;
+            gate          <= 1'b0;
+            ring_en       <= 1'b0;
+            clamp         <= 1'b1;
+            pcode         <= '0;
+            pcode_valid   <= 1'b0;
+            target        <= '0;
+            k_applied     <= '0;
+            last_count    <= '0;
+            far_windows   <= '0;
+            anchor        <= '0;
+            stall_windows <= '0;
+            stall_down    <= 1'b0;
+            near_windows  <= '0;
+            pumping       <= 1'b0;
+            next_pump     <= '0;
+            lock          <= 1'b0;
+            limit         <= 1'b0;
         end else begin
             case (state)
                 // Wait for the enable with the well clamped
@@ -221,7 +236,7 @@ module junwell_ctrl (
                         end else near_windows <= '0;
                         if (loose) lock <= 1'b0;
 
-                        // Give up on a target that the well can't reach
+                        // Give up far from a target on a count that stands still
                         if (far && still) begin
                             if (far_windows != 3'(LIMIT_WINDOWS)) far_windows <= far_windows + 3'd1;
                             if (far_windows >= 3'(LIMIT_WINDOWS - 1)) begin
@@ -230,12 +245,27 @@ module junwell_ctrl (
                             end
                         end else far_windows <= '0;
 
+                        // Give up near the floor when a pump without lock stops moving the count
+                        // A move of STALL_COUNTS toward the target starts a new stretch.
+                        if (!pushing) stall_windows <= '0;
+                        else if (stall_windows == '0 || stall_down != down || moved) begin
+                            anchor        <= ring_count;
+                            stall_down    <= down;
+                            stall_windows <= 4'd1;
+                        end else begin
+                            if (stall_windows == 4'(STALL_WINDOWS)) begin
+                                limit <= 1'b1;
+                                lock  <= 1'b0;
+                            end else stall_windows <= stall_windows + 4'd1;
+                        end
+
                         // Apply a new K at the window boundary
                         if (k_stable != k_applied) begin
                             k_applied   <= k_stable;
                             target      <= scale(k_stable, pcode);
-                            limit       <= 1'b0;
-                            far_windows <= '0;
+                            limit         <= 1'b0;
+                            far_windows   <= '0;
+                            stall_windows <= '0;
                         end
 
                         if (state == REFRESH || !en_s) begin

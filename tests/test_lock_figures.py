@@ -60,6 +60,15 @@ def test_log_without_late_windows_is_refused():
         lock_figures.lock_figures(rows, 0.1, -0.4, 8.0)
 
 
+def test_one_late_window_is_refused_and_two_are_taken():
+    rows = lock_figures.read_windows(CASES / "windows_settled.log")
+    with pytest.raises(ValueError):
+        lock_figures.lock_figures(rows[:9], 0.1, -0.4, 8.0)
+    # late windows end at 8.57 and 9.47 us: errors 2 and 1
+    assert lock_figures.lock_figures(rows[:10], 0.1, -0.4, 8.0)["late_error_counts"] == 2
+    assert lock_figures.lock_figures(rows[:9] + [rows[10]], 0.1, -0.4, 8.0)["late_error_counts"] == 2
+
+
 def test_printed_figure_is_read_and_a_missing_one_refused():
     assert lock_figures.read_printed(CASES / "run_printed.log", "f0_mhz") == 160.5
     with pytest.raises(ValueError):

@@ -117,6 +117,53 @@ def test_pump_that_does_not_move_raises_limit_in_the_fourth_window():
     assert loop.limit_raised(windows)
 
 
+def stretch(k, counts):
+    """LIMIT after each window of a controller fed these counts, PCODE 128."""
+    controller = loop.Controller(k)
+    controller.calibrate(128)
+    limits = []
+    for count in counts:
+        controller.track(count)
+        limits.append(controller.limit)
+    return controller, limits
+
+
+def test_count_stopped_short_of_the_target_raises_limit_after_ten_windows():
+    controller, limits = stretch(50, [104] * 12)
+    assert controller.target == 100
+    assert limits == [0] * 10 + [1, 1]
+    assert controller.lock == 0
+
+
+def test_count_stopped_below_the_target_raises_limit_the_same_way():
+    _, limits = stretch(50, [96] * 12)
+    assert limits == [0] * 10 + [1, 1]
+
+
+def test_two_count_move_starts_a_new_stretch():
+    _, limits = stretch(50, [106] * 9 + [104] * 9)
+    assert not any(limits)
+    _, limits = stretch(50, [106] * 9 + [105] * 2)
+    assert limits[-1] == 1
+
+
+def test_count_within_two_locks_and_never_limits():
+    controller, limits = stretch(50, [102] * 30)
+    assert not any(limits)
+    assert controller.lock == 1
+
+
+def test_floor_count_is_where_the_pump_stops():
+    parameters = linear_loop(leak_a=10e-9)
+    parameters.neg_step = {rate: loop.Law([-1.0, 0.0], [0.0, 0.004]) for rate in loop.RATES}
+    # Ten steps of 4 mV x (VBB + 1 V) a window balance the 0.45 mV that the leak lifts it
+    # there, 11.3 mV above -1 V, where the ring runs at 120.45 MHz
+    assert loop.floor_count(parameters, loop.Draw()) == pytest.approx(96.36, abs=0.01)
+    parameters.neg_step = {rate: loop.Law([-1.0, 0.0], [0.004, 0.004]) for rate in loop.RATES}
+    with pytest.raises(ValueError):
+        loop.floor_count(parameters, loop.Draw())
+
+
 def test_dead_ring_fails_calibration():
     parameters = linear_loop()
     parameters.ring = loop.Law([-1.0, 0.0], [30e6, 30e6])
@@ -311,7 +358,7 @@ def test_lock_deck_takes_the_header_ahead_and_the_macro_by_path():
 
 def test_lock_settings_are_read_from_the_deck():
     import agreement
-    assert agreement.lock_settings(agreement.LOCK_DECK.read_text()) == (60, 0.1, 11.1)
+    assert agreement.lock_settings(agreement.LOCK_DECK.read_text()) == (60, 0.1, 9.6)
     deck = "rk5 k_high k5 50\nrk4 0 k4 50\nrk3 0 k3 50\nrk2 0 k2 50\nrk1 0 k1 50\nrk0 k_high k0 50\n"
     assert agreement.lock_settings(deck + "tran 100p 2u\nlet en_us = 0.2\n") == (33, 0.2, 2.0)
     with pytest.raises(blocks.SimulationError):
