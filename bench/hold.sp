@@ -50,12 +50,9 @@ save v(vbb) v(lock) v(en)
 let droop_mv = 999
 
 * Run until LOCK rises
-* The step may grow to 1 ns once the ring and the pump clock stop in hold, where the default
-* would hold it at the 100 ps print step. That cut the hold's 10 us to about a third of its
-* time and moved the droop at ff_hot by 0.014 mV (doc/run_times.rst).
 echo "hold: running to the first LOCK rise"
 stop when v(lock) > 0.9
-tran 100p 20u 0 1n
+tran 100p 20u
 let t_now = time[length(time)-1]
 if t_now < 19.9u
   let t_lock = t_now

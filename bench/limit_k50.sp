@@ -63,9 +63,9 @@ echo "vbb_end_v = $&vbb_end_v"
 meas tran limit_rise when v(limit)=0.9 rise=1
 let limit_rise_us = limit_rise*1e6 - 0.1
 echo "limit_rise_us = $&limit_rise_us"
-meas tran lock_rise when v(lock)=0.9 rise=1
-let lock_rise_us = lock_rise*1e6 - 0.1
-echo "lock_rise_us = $&lock_rise_us"
+meas tran lock_high max v(lock) from=100n to=26u
+let lock_max_v = lock_high
+echo "lock_max_v = $&lock_max_v"
 
 * Number the tracking window whose decision raised LIMIT
 * The first tracking window ends 1.27 us after EN and each window lasts 0.9 us.

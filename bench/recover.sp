@@ -56,30 +56,28 @@ save v(vbb) v(xjunwell.ring_clk)
 + v(xjunwell.xpump_ret.gate_pa) v(xjunwell.xpump_ret.gate_pb)
 + v(xjunwell.xpump_ret.clamp_gate) v(xjunwell.xpump_ret.clamp_gate_n)
 + v(xjunwell.xpump_neg.park_gate) v(xjunwell.xpump_neg.park_gate_n)
-* Stop after the second window that ends 6 us after EN
-* Windows end at 6.77 and 7.67 us.
-echo "recover: running 7.8 us"
-tran 100p 7.8u
+echo "recover: running 8.1 us"
+tran 100p 8.1u
 
 * Report the well after the pull is released
 meas tran vbb_min min v(vbb)
 let vbb_min_v = vbb_min
-meas tran vbb_high max v(vbb) from=1.8u to=7.8u
+meas tran vbb_high max v(vbb) from=1.8u to=8.1u
 let vbb_max_mv = vbb_high*1e3
-meas tran vbb_end find v(vbb) at=7.8u
+meas tran vbb_end find v(vbb) at=8.1u
 let vbb_end_v = vbb_end
 
 * Watch every pump junction while the well rises
 * The negative pump is stopped while the return pump lifts the well from -1.0 V, so its
 * n+ nodes in the isolated p-well must follow VBB up and never stay below it.
-meas tran above1 max v(xjunwell.xpump_neg.branch_a) from=100n to=7.8u
-meas tran above2 max v(xjunwell.xpump_neg.branch_b) from=100n to=7.8u
-meas tran above3 max v(xjunwell.xpump_neg.gate_pa) from=100n to=7.8u
-meas tran above4 max v(xjunwell.xpump_neg.gate_pb) from=100n to=7.8u
-meas tran above5 max v(xjunwell.xpump_ret.share_a) from=100n to=7.8u
-meas tran above6 max v(xjunwell.xpump_ret.share_b) from=100n to=7.8u
-meas tran above7 max v(xjunwell.xpump_ret.gate_pa) from=100n to=7.8u
-meas tran above8 max v(xjunwell.xpump_ret.gate_pb) from=100n to=7.8u
+meas tran above1 max v(xjunwell.xpump_neg.branch_a) from=100n to=8.1u
+meas tran above2 max v(xjunwell.xpump_neg.branch_b) from=100n to=8.1u
+meas tran above3 max v(xjunwell.xpump_neg.gate_pa) from=100n to=8.1u
+meas tran above4 max v(xjunwell.xpump_neg.gate_pb) from=100n to=8.1u
+meas tran above5 max v(xjunwell.xpump_ret.share_a) from=100n to=8.1u
+meas tran above6 max v(xjunwell.xpump_ret.share_b) from=100n to=8.1u
+meas tran above7 max v(xjunwell.xpump_ret.gate_pa) from=100n to=8.1u
+meas tran above8 max v(xjunwell.xpump_ret.gate_pb) from=100n to=8.1u
 let below_branch_a = v(vbb) - v(xjunwell.xpump_neg.branch_a)
 let below_branch_b = v(vbb) - v(xjunwell.xpump_neg.branch_b)
 let below_gate_na = v(vbb) - v(xjunwell.xpump_neg.gate_na)
@@ -88,14 +86,14 @@ let below_clamp = v(vbb) - v(xjunwell.xpump_ret.clamp_gate)
 let below_clamp_n = v(vbb) - v(xjunwell.xpump_ret.clamp_gate_n)
 let below_park = v(vbb) - v(xjunwell.xpump_neg.park_gate)
 let below_park_n = v(vbb) - v(xjunwell.xpump_neg.park_gate_n)
-meas tran below1 max below_branch_a from=100n to=7.8u
-meas tran below2 max below_branch_b from=100n to=7.8u
-meas tran below3 max below_gate_na from=100n to=7.8u
-meas tran below4 max below_gate_nb from=100n to=7.8u
-meas tran below5 max below_clamp from=100n to=7.8u
-meas tran below6 max below_clamp_n from=100n to=7.8u
-meas tran below7 max below_park from=100n to=7.8u
-meas tran below8 max below_park_n from=100n to=7.8u
+meas tran below1 max below_branch_a from=100n to=8.1u
+meas tran below2 max below_branch_b from=100n to=8.1u
+meas tran below3 max below_gate_na from=100n to=8.1u
+meas tran below4 max below_gate_nb from=100n to=8.1u
+meas tran below5 max below_clamp from=100n to=8.1u
+meas tran below6 max below_clamp_n from=100n to=8.1u
+meas tran below7 max below_park from=100n to=8.1u
+meas tran below8 max below_park_n from=100n to=8.1u
 let above = max(max(max(above1, above2), max(above3, above4)), max(max(above5, above6), max(above7, above8)))
 let below = max(max(max(below1, below2), max(below3, below4)), max(max(below5, below6), max(below7, below8)))
 let fwd_mv = 1e3*max(above, below)

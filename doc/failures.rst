@@ -337,13 +337,15 @@ Whole-circuit runs too slow for CI (three attempts)
    ring's zero-bias rate at tt by -0.6% (159.18 against 160.19 MHz) and PCODE
    from 129 to 128, so the default stays.
 
-   The third attempt kept what moves no figure. The lock bench stops after
-   the second window that ends 8 us after EN, the recover bench after the
-   last window that its rows read, and the hold bench lets the step grow to
-   1 ns once the ring stops. That moved the hold droop at ff_hot by 0.014 mV.
-   Every time-out is at least four times its run, so that a slower machine
-   measures instead of timing out. doc/run_times.rst gives the figures and
-   times of the CI run, and signoff/pending keeps lock_run_time with what is
+   The third attempt shortened the runs. The lock bench stops after the
+   second window that ends 8 us after EN, which moved the agreement bench's
+   count error from 0.714 to 0.502 counts and no other figure. A recover run
+   that stopped at 7.8 in place of 8.1 us moved its highest VBB at tt by 0.2
+   mV, and a hold run whose step could grow to 1 ns once the ring stopped
+   moved its droop at tt from 5.129 to 5.256 mV (CI run of commit 9eb4add),
+   so both went back. Every time-out is now at least four times its run, so
+   that a slower machine measures instead of timing out. doc/run_times.rst
+   gives the times, and signoff/pending keeps lock_run_time with what is
    still over.
 
 A controller bench loop too weak near its floor

@@ -32,12 +32,15 @@ def ngspice_runs(folder):
     return runs
 
 
-def command_minutes(folder):
-    """Wall minutes of a command bench's run, from its command line to the end of its log."""
-    command = folder / "run.log.cmd"
-    log = folder / "run.log"
+def command_minutes(folder, name="command.log"):
+    """Wall minutes of a run, from its command line to the end of its log.
+
+    signoff writes command.log for a command bench and run.log for a planted fault.
+    """
+    command = folder / f"{name}.cmd"
+    log = folder / name
     if not command.is_file() or not log.is_file():
-        raise ValueError(f"{folder}: no run.log.cmd and run.log, so the run can't be timed")
+        raise ValueError(f"{folder}: no {name}.cmd and {name}, so the run can't be timed")
     return (log.stat().st_mtime - command.stat().st_mtime) / 60
 
 
@@ -70,7 +73,7 @@ def fault_rows(faults_folder):
     if not faults_folder.is_dir():
         return rows
     for fault in sorted(path for path in faults_folder.iterdir() if path.is_dir()):
-        wall = command_minutes(fault)
+        wall = command_minutes(fault, "run.log")
         rows.append((fault.name, wall, sum(minutes for _, minutes in ngspice_runs(fault))))
     return rows
 
@@ -96,21 +99,25 @@ def report(build, configs, run_name):
         rows = bench_rows(folder / "spec")
         faults = fault_rows(folder / "faults")
         body = []
-        for bench, run, wall, ngspice in rows:
+        for bench in sorted({row[0] for row in rows}):
+            runs = [row for row in rows if row[0] == bench]
             limit = limits.get(bench, DEFAULT_MINUTES)
-            ratio = limit / wall if wall > 0 else float("inf")
-            if ratio < TIMEOUT_RATIO:
-                short.append(f"{name} {bench} {run}")
+            for _, run, wall, _ in runs:
+                if wall > 0 and limit / wall < TIMEOUT_RATIO:
+                    short.append(f"{name} {bench} {run}")
+            longest = max(runs, key=lambda row: row[2])
+            ngspice = sum(row[3] for row in runs)
+            ratio = f"{limit / longest[2]:.1f}" if longest[2] > 0 else "-"
             kind = "whole circuit" if bench in WHOLE_CIRCUIT else ""
-            body.append([bench, run, kind, f"{wall:.1f}", f"{ngspice:.1f}", f"{limit}",
-                         f"{ratio:.1f}" if ratio != float("inf") else "-"])
+            body.append([bench, kind, f"{len(runs)}", f"{longest[2]:.1f} ({longest[1]})", f"{ngspice:.1f}",
+                         f"{limit}", ratio])
             total += ngspice
         for fault, wall, ngspice in faults:
-            body.append([f"fault {fault}", "", "", f"{wall:.1f}", f"{ngspice:.1f}", "", ""])
+            body.append([f"fault {fault}", "", "1", f"{wall:.1f}", f"{ngspice:.1f}", "", ""])
             total += ngspice
         text.append(table(f"Runs of signoff/{name}.toml",
-                          ["Bench", "Run", "Kind", "Wall (min)", "ngspice (min)", "Time-out (min)",
-                           "Time-out over run"], body))
+                          ["Bench", "Kind", "Runs", "Longest run (min)", "ngspice, all runs (min)",
+                           "Time-out (min)", "Time-out over longest run"], body))
     text.append(f"The ngspice runs of every bench and fault add up to {total:.1f} minutes.\n")
     if short:
         text.append("These runs have a time-out shorter than four times their run: "

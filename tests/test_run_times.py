@@ -24,6 +24,11 @@ def deck_run(folder, start, end):
 
 
 def command_run(folder, start, end):
+    touch(folder / "command.log.cmd", start)
+    touch(folder / "command.log", end)
+
+
+def fault_run(folder, start, end):
     touch(folder / "run.log.cmd", start)
     touch(folder / "run.log", end)
 
@@ -38,7 +43,7 @@ def sign_off(tmp_path):
     command_run(spec / "model" / "tt", 0, 4)
     deck_run(spec / "model" / "tt" / "ring_0v0", 0, 1)
     deck_run(spec / "model" / "tt" / "step_111", 1, 3)
-    command_run(build / "junwell" / "faults" / "leg", 20, 22)
+    fault_run(build / "junwell" / "faults" / "leg", 20, 22)
     deck_run(build / "junwell" / "faults" / "leg" / "run" / "spec" / "pump_clk" / "tt", 20, 21.5)
     config = tmp_path / "junwell.toml"
     config.write_text('[[bench]]\nname = "lock"\ndeck = "bench/lock.sp"\nminutes = 60\n'
