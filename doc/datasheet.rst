@@ -157,44 +157,70 @@ Only RST_N starts a new PCODE measurement. Released with EN already high, it giv
 26.5 REF periods later, because the reset synchroniser comes before the enable's (counted
 from the controller's registers).
 
-K is synchronised, taken only after two equal samples, and applied at a window boundary. If
-abs(e) >= 8 persists for four windows while the count moves by at most 1, the controller
-stops the pump, keeps LOCK low and raises LIMIT until K changes or RST_N falls. A zero-bias
+K is synchronised, taken only after two equal samples, and applied at a window boundary.
+LIMIT tells you that the well can't reach the target. Two rules raise it.
+
+.. list-table:: LIMIT rules
+   :header-rows: 1
+
+   * - Rule
+     - Raises LIMIT when
+   * - far
+     - abs(e) >= 8 for four windows in a row while the count moves by at most 1 a window
+   * - stall
+     - a pump runs without LOCK (abs(e) >= 2) and the count moves less than 2 counts toward
+       the target over the 10 windows after the window that started the stretch
+
+The stall rule starts a stretch at the first pushing window and starts it again after every
+move of 2 counts toward the target, or when the pump changes direction. Once LIMIT is high,
+the controller stops the pump and keeps LOCK low until K changes or RST_N falls. A zero-bias
 count below 32 raises LIMIT at once and keeps the clamp closed.
 
 Choosing K
 ----------
 
 K sets the target as a fraction of PCODE. The well can only slow the ring by the tuning range,
-so a small K is out of reach. The loop model sweeps K from 48 to 63 at each corner, with 100
-draws for each K, and the table gives the range of K whose every draw settles within 2 counts
-by 8 us and stays there.
+so a small K is out of reach. The loop model sweeps K from 0 to 63 at each corner, with 100
+draws for each K over 40 us, and the table gives the range of K whose every draw settles
+within 2 counts by 8 us and stays there.
 
-.. list-table:: Range of K that locks within 8 us (model bench, CI run)
+.. list-table:: Range of K that locks within 8 us (model bench, CI run of commit c179ea1)
    :header-rows: 1
 
    * - Corner
      - Lowest K
      - Highest K
      - Highest K that raised LIMIT
+     - Latest LIMIT, tracking window
    * - tt
      - 54
      - 63
-     - 49
+     - 50
+     - 32
    * - ss_cold
      - 53
      - 63
-     - none
+     - 49
+     - 33
    * - ff_hot
-     - 56
+     - 55
      - 63
-     - 51
+     - 52
+     - 31
 
 K = 60 is the design point of every row. Keep K inside the range of your slowest-tuning
-corner (56 to 63 over the three corners). Note that a K just below the range can leave the
-loop pumping at the well's floor with neither LOCK nor LIMIT, because LIMIT needs an error of
-8 or more (K = 50 at tt, 48 and 49 at ss_cold and 52 at ff_hot in the sweep). A target above
-PCODE is out of reach the other way, and the return pump then holds the well at 0 V.
+corner (55 to 63 over the three corners). Over the whole sweep no draw ended with neither
+LOCK nor LIMIT, and no draw raised LIMIT while its target lay more than 2 counts above the
+count at that draw's pump floor. LIMIT rose by the 33rd tracking window at the latest, about
+31 us after EN. A K just below the range locks late or raises LIMIT, as the target nears the
+count at the pump's floor. A target above PCODE is out of reach the other way, and the return
+pump then holds the well at 0 V.
+
+The whole circuit with K = 50 at tt (make limit-k50, run on 2026-12-23 with the deck and
+netlists of commit c179ea1) sets a target of 100 counts against a PCODE of 129. The count
+fell to 104 by 12.07 us after EN and stayed at 103 and 104, the negative pump's floor there,
+with the well at -1.31 V. LIMIT rose at the end of tracking window 22, 21.07 us after EN, and
+the pump stopped 20.97 us after EN. LOCK stayed low.
 
 The whole circuit with K = 0 at ff_hot (make zero-k, run on 2026-12-23 with the deck and
 netlists of commit 873bef6) raised LIMIT 10.27 us after EN and
@@ -206,8 +232,9 @@ Lock at the typical corner
 
 .. image:: lock_tt.png
 
-The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py
-from the lock run of the CI run. `make lock-plot` runs the bench and draws it.
+The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py.
+`make lock-plot` runs the bench and draws it, and this plot comes from that command on a fresh
+clone of commit 9eb4add on 2026-12-23, with an empty home folder.
 PCODE is 129 and the target 120. The count settles within 2 counts of the target 3.07 us
 after EN, and LOCK rises at 3.97 us.
 
@@ -222,7 +249,7 @@ the crossings of the specification's ranges are in doc/crossings.rst.
 
 .. include:: results_table.rst
 
-In the CI run the controller bench made 594 checks with 0 failures, and the reset test checked
+In the CI run the controller bench made 628 checks with 0 failures, and the reset test checked
 12,749 output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
 The netlist column says what each bench simulates. signoff's own table calls every figure of
 this configuration a schematic figure, because the configuration is of kind models, but the
@@ -336,8 +363,9 @@ dead band in a few windows of the 1000 draws at every corner. Every draw still l
 2 counts.
 
 The agreement bench runs the same block simulations and the model at tt, then the whole
-circuit on transistors. The model's mean late count is 120.05 and the transistors' is 119.33,
-so count_error is 0.71 counts, within the 2 counts of the agreement row. The model moves the
+circuit on transistors. Over the two windows that end after 8 us, the model's mean count is
+120.00 and the transistors' is 119.50, so count_error is 0.50 counts, within the 2 counts of
+the agreement row. The model moves the
 well 5 to 9% further per negative window than the whole circuit, because it leaves out the
 pump's start and stop kicks of about 2 mV (the model's windows against the lock bench's window
 log at tt, runs of 2026-12-23 on the netlists of commit 873bef6).
@@ -450,7 +478,7 @@ clamp and the target follow their rules.
      - K changes at every phase of a window, through one-period glitches
      - 158
    * - k_zero
-     - LIMIT after four far, still windows, and no pump after it
+     - LIMIT after four far, still windows by the far rule, and no pump after it
      - 21
    * - dead_ring
      - counts of 0, 20 and 31 raise LIMIT, 32 passes
@@ -458,6 +486,13 @@ clamp and the target follow their rules.
    * - reset_mid_track
      - the clamp closes at once and the controller calibrates again
      - 26
+   * - stop_short
+     - a well whose floor stops the count 3, 5 and 7 counts short raises LIMIT, and 1 count
+       short locks
+     - 20
+   * - return_stops
+     - a return pump that moves nothing raises LIMIT by the stall rule
+     - 14
 
 The reset test (bench/ctrl_reset.sv) drives EN and K unknown during reset and checks all 19
 output bits for unknown values and for their reset values, through power-up, a reset while
@@ -475,17 +510,17 @@ count is read two REF periods after it stops, so both crossings are bounded by a
    * - Figure
      - Value
    * - worst setup slack, slow corner (the 9-bit ring counter)
-     - 0.381 ns
+     - 0.422 ns
    * - worst hold slack, fast corner
-     - 0.153 ns
+     - 0.124 ns
    * - detailed-route violations
      - 0
    * - cells, with 330 taps
-     - 1,393
+     - 1,548
    * - cell area
-     - 10,990 um2
+     - 12,526 um2
    * - power at the flow's default activity, ring clock at 210 MHz throughout
-     - 0.368 mW slow, 0.552 mW fast
+     - 0.418 mW slow, 0.626 mW fast
 
 The flow's power figure assumes the ring clock runs at 210 MHz all the time. In use the ring
 runs at 130 to 196 MHz and only while EN is high or a refresh runs, so this is a bound, not a
@@ -504,9 +539,10 @@ the attempts.
   switches, by up to 240 mV.
 - The pump clock's power at ff_hot is 55.1 uW against 50 uW.
 - One window at rate 001 moves the count up to 2.48 counts, over the plan's 2-count budget.
-- A target 4 to 7 counts beyond the pump's floor raises neither LOCK nor LIMIT.
 - At the crossings of the specification's ranges, the pump clock's rates leave their bands
   where the resistor corner is opposite to the MOS corner, and the return pump's deep step is
   0.92% at ss_cold_rc_low.
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- The lock bench takes 17 to 20 minutes of ngspice at each corner against the 15-minute aim.
+- CI misses its run-time budget. In the CI run of commit c179ea1 it took 49.7 minutes against
+  30 on eight cores, its ngspice runs 326 minutes against 150, and the lock at ff_hot 27.5
+  minutes against 15 (doc/run_times.rst).

@@ -7,7 +7,8 @@ of the plan and the specification added two cases (S1 and S2). A review of the
 pumps as built, with short runs of the pumps alone and the real pump clock,
 found three more (T1 to T3). The runs at the crossings of the specification's
 ranges added C1 and C2, drawing the ring added L1, and the loop model added
-M1. Each row names
+M1. The review of the plan beyond the specification added N4, the run-time
+budget. Each row names
 the run or test that covers the case, and says whether that run exists yet.
 The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
 
@@ -234,7 +235,24 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        (K = 50 at tt, 48 and 49 at ss_cold, 52 at ff_hot) never raises LIMIT,
        so the pump runs at its floor with neither LOCK nor LIMIT.
      - wrong LIMIT pin
-     - Not mended. The datasheet states the range of K that locks at each
-       corner.
-     - K sweep of the model bench at every corner, in CI. Listed as
-       limit_near_floor.
+     - A stall rule beside the far rule. A pump that runs without LOCK must
+       move the count 2 counts toward the target within 10 windows, or
+       LIMIT rises.
+     - K sweep of the model bench from 0 to 63 at every corner, with the
+       rows model_sweep_undecided and model_sweep_false_limit, the
+       controller bench's stop_short and return_stops cases, and make
+       limit-k50. Exists.
+   * - N4
+     - The whole-circuit runs of CI used about 180 ngspice-minutes, and the
+       n-well mode would add at least four whole-circuit runs on a macro
+       of about 800 MOSFETs (estimate), 300 to 400 minutes in all.
+     - CI over its aim and past its limit on two cores
+     - Whole-circuit runs made cheaper first, by levers that move no figure
+       beyond its quantisation, and every time-out four times its run. The
+       n-well mode is to be a second macro, so that the runs of the
+       specification's mode don't carry its blocks, and its rows stay
+       pending until a budget from measured runs of both macros fits.
+     - doc/run_times.rst, from the clean-clone CI run of commit c179ea1,
+       for the specification's macro. The budget is not met yet and is
+       listed as lock_run_time. The n-well macro is not built, so its
+       minutes don't exist yet.

@@ -316,8 +316,8 @@ Benches
 Whole-circuit runs too slow for CI (three attempts)
    A clean-clone run of CI at commit 0d3b31c on another machine of this kind
    took 106 minutes and timed out the three lock runs, the agreement bench
-   and the hold run at ff_hot at their 60-minute limits. The same commit took
-   47 minutes on the machine of its own CI run. Cause: the ring's edges hold
+   and the hold run at ff_hot at their 60-minute limits. CI of commit 873bef6
+   had taken 47 minutes on the machine of its own run. Cause: the ring's edges hold
    the time step near 10 ps, and every device of the macro is evaluated at
    every step. In 0.45 us pieces of the lock deck at tt on 2026-12-23, the
    pumps and the pump clock took about two thirds of the time (44 s a piece

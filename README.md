@@ -79,17 +79,19 @@ runs that cover them, and doc/failures.rst each design failure with its cause an
 | hold: droop in 10 us at 85 C | at most 20 mV | 5.1 mV | 5.1 mV | 5.3 mV | met |
 | ring start-up | at most 50 ns | 12.6 ns | 15.5 ns | 10.3 ns | met |
 | pump clock start-up | at most 200 ns | 78.5 ns | 84.5 ns | 84.6 ns | met |
-| agreement: model minus transistors, late count | within 2 counts at tt | 0.71 |  |  | met |
+| agreement: model minus transistors, late count | within 2 counts at tt | 0.50 |  |  | met |
 | model: worst late error of 1000 draws | at most 2 counts | 2 | 2 | 2 | met |
-| controller bench: failures of 594 checks | 0, at least 100 checks | 0 |  |  | met |
+| controller bench: failures of 628 checks | 0, at least 100 checks | 0 |  |  | met |
 | reset test: unknown output bits of 12,749 | 0, at least 10 checked | 0 |  |  | met |
-| routed controller: setup and hold slack, 5% derate | at least 0 ns | 0.381, 0.153 ns |  |  | met |
+| routed controller: setup and hold slack, 5% derate | at least 0 ns | 0.422, 0.124 ns |  |  | met |
 | routed controller: route violations | 0 | 0 |  |  | met |
 | pump junction forward voltage, whole circuit | at most 100 mV | 240 mV | 199 mV | 158 mV | not met |
+| model: K sweep 0 to 63, draws with neither LOCK nor LIMIT | 0 | 0 | 0 | 0 | met |
+| model: K sweep 0 to 63, LIMIT with the target within reach | 0 | 0 | 0 | 0 | met |
 
 The controller's rows run once and stand in the tt column, and the flow's slack is the worst
 over its slow and fast corners. Every figure above comes from the run of `.ci/run` on a clean
-clone of commit 873bef6, with the drawn ring's extracted netlist and the other blocks as
+clone of commit c179ea1 on 2026-12-23, with the drawn ring's extracted netlist and the other blocks as
 schematics with estimated wire loads. signoff/pending lists every row and part that is not
 met, with its reason.
 
@@ -100,13 +102,33 @@ Magic's full rules, and LVS.
 
 ## Use
 
-You need the sky130A kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog 13,
-Magic, Netgen, KLayout with its Python module, OpenROAD-flow-scripts under `$FLOW_HOME` with
-OpenROAD and Yosys, GNU make, Python 3 and the sign-off command
-`signoff`, which this project needs and does not contain. Set `PYTHON_EXE` to a Python that
-imports `klayout.db`. Only a final line of SIGNOFF PASS from `signoff run` means that the
-design is signed off. SIGNOFF OPEN means that every failing item is listed in
-signoff/pending.
+You need the tools in the table below on your PATH, the kit and the flow where `$PDK_ROOT`
+and `$FLOW_HOME` point, and a Python in `$PYTHON_EXE` that imports `klayout.db`. You install the
+sign-off command `signoff` on its own, because this project does not contain it.
+
+| you need | for |
+|---|---|
+| GNU make | every command |
+| Python 3 with the Debian package python3-venv | the project's venv |
+| the sign-off command `signoff` | `make lock-plot` and `make test` |
+| ngspice 45 with d_cosim | `make lock-plot` and `make test` |
+| Icarus Verilog 13, as `iverilog` and `vvp` | `make lock-plot` and `make test` |
+| Magic and Netgen | `make lock-plot` and `make test` |
+| KLayout, with its Python module in `$PYTHON_EXE` | `make lock-plot` and `make test` |
+| the sky130A kit in `$PDK_ROOT/sky130A` | `make lock-plot` and `make test` |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | `make test` |
+
+Before a long run starts, make checks that each of these is there. When one is missing, the
+command stops within seconds and names it.
+
+make creates the project's venv in build/venv from requirements.txt the first time a command
+needs it, and makes it again when requirements.txt changes. The first time, pip fetches the
+packages from the package index. The layout scripts run in `$PYTHON_EXE`. Every other Python
+script of the project runs in the venv, and so does each script that `signoff` starts for a
+bench.
+
+Only a final line of SIGNOFF PASS from `signoff run` means that the design is signed off.
+SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 To run the lock at the typical corner and draw VBB and the ring count against time into
 doc/lock_tt.png:
@@ -115,7 +137,10 @@ doc/lock_tt.png:
 make lock-plot
 ```
 
-The plot is drawn and every row is printed even when a row of the lock bench misses.
+The lock at tt took 16.9 minutes of ngspice on one thread, and the whole command 17.2 minutes,
+on a fresh clone of commit 9eb4add with an empty home folder on 2026-12-23, while one to four
+other ngspice runs shared the machine. The plot is drawn and every row is printed even when a
+row of the lock bench misses.
 
 To build the controller and the ring layout, run the tests and run the sign-off on every
 configuration in signoff/, then print the open items:
@@ -133,6 +158,8 @@ make test
 | `make plots` | draws every plot of the datasheet |
 | `make results-table RUN="..."` | writes doc/results_table.rst from the last `signoff run` in build/signoff |
 | `make zero-k` | runs the whole circuit with K = 0 at ff_hot for 20 us |
+| `make limit-k50` | runs the whole circuit with K = 50 at tt for 26 us, a target just beyond the well's reach |
+| `make venv` | makes the venv in build/venv from requirements.txt |
 | `bash flow/run.sh` | takes the controller through the OpenROAD flow into build/flow |
 
 | configuration | what it holds |
