@@ -59,7 +59,7 @@ let vbb_end_v = vbb_end
 echo "vbb_min_v = $&vbb_min_v"
 echo "vbb_end_v = $&vbb_end_v"
 
-* Report LIMIT and the last pump window
+* Report LIMIT, LOCK and the last pump window
 meas tran limit_rise when v(limit)=0.9 rise=1
 let limit_rise_us = limit_rise*1e6 - 0.1
 echo "limit_rise_us = $&limit_rise_us"

@@ -211,8 +211,8 @@ within 2 counts by 8 us and stays there.
 K = 60 is the design point of every row. Keep K inside the range of your slowest-tuning
 corner (55 to 63 over the three corners). Over the whole sweep no draw ended with neither
 LOCK nor LIMIT, and no draw raised LIMIT while its target lay more than 2 counts above the
-count at that draw's pump floor. LIMIT rose by the 33rd tracking window at the latest, about
-31 us after EN. A K just below the range locks late or raises LIMIT, as the target nears the
+count at that draw's pump floor. In that run LIMIT rose by the 33rd tracking window at the
+latest, about 31 us after EN. A K just below the range locks late or raises LIMIT, as the target nears the
 count at the pump's floor. A target above PCODE is out of reach the other way, and the return
 pump then holds the well at 0 V.
 
@@ -504,7 +504,7 @@ to 85 C. REF is constrained at 50 ns and the ring clock at 4.76 ns (210 MHz) at 
 with a 5% derate early and late. The gate enters the ring domain through two flops, and the
 count is read two REF periods after it stops, so both crossings are bounded by a maximum delay.
 
-.. list-table:: Routed controller (ctrl_flow, CI run)
+.. list-table:: Routed controller (ctrl_flow, CI run of commit c179ea1)
    :header-rows: 1
 
    * - Figure

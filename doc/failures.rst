@@ -353,9 +353,26 @@ A controller bench loop too weak near its floor
    where the well stops 1 count short of the target, which must lock. Cause:
    the bench's loop moved the well 0.4% of its headroom to the floor a cycle,
    less than half of the drawn pump's share near its floor (2.8 mV at 0.3 V
-   from the floor at rate 001 at tt, model bench), so the count took more than
+   from the floor at rate 001 at tt, model bench in the CI run of commit
+   c179ea1), so the count took more than
    10 windows for its last 2 counts. Fix: the case sets the loop's share to
    1%, as the drawn pump moves near its floor. The rule stayed as it was.
+
+Whole-circuit run at K = 50 failed on a LOCK that never rose
+   The first run of make limit-k50 on 2026-12-23 read LIMIT at window 22 but
+   ended with ngspice errors, so the run failed. Cause: the deck measured the
+   time at which LOCK rose, and at K = 50 LOCK never rises, so the measure and
+   the line that used it had no value. Fix: the deck reports the highest LOCK
+   level over the run, which is defined either way. The second run gave the
+   same LIMIT window and no error.
+
+Run-time table read logs that signoff does not write
+   The first run of doc/run_times.py on the CI run of commit 9eb4add stopped
+   at the first command bench, because it looked for run.log, and signoff
+   writes command.log for a command bench and run.log only for a planted
+   fault. Its test had been written to the same wrong names. Fix: the script
+   reads command.log for a command bench and run.log for a fault, and the
+   test builds both.
 
 Start-up bench too short for a slow pump clock
    At the crossing ff_hot_rc_high_low_supply the pump clock ran at 10.6 MHz,

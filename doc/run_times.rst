@@ -46,10 +46,11 @@ runs were seen sharing the eight cores.
 
 The budget is not met, and signoff/pending keeps it as lock_run_time. The machines of this
 kind differ. On the machine of this run, the lock at tt with one to four other runs beside it
-took 16.9 minutes (make lock-plot on a fresh clone of commit 9eb4add), against 25.7 minutes
-among the runs of CI. Most of the gap to the budget is the number of whole-circuit runs that
-CI starts at once on eight cores, and even with few runs beside it the lock misses the 15
-minutes.
+took 16.9 minutes (make lock-plot on a fresh clone of commit 9eb4add on 2026-12-23), against
+25.7 minutes among the runs of CI. Most of the gap to the budget is the number of whole-circuit
+runs that CI starts at once on eight cores, and even with few runs beside it the lock misses
+the 15 minutes. On two cores the 326 ngspice minutes alone would take about 163 minutes, past
+CI's two-hour limit.
 
 Where the time goes
 -------------------
