@@ -6,7 +6,7 @@ CONFIG := signoff/junwell.toml
 PYTHON_EXE ?= python3
 
 .PHONY: all venv check-sim check-test cosim layout layout-plot lock-plot model-plots plots \
-	results-table zero-k limit-k50 test crossings clean
+	results-table zero-k limit-k50 hold-phase test crossings crossings-lock clean
 
 all: cosim layout
 
@@ -112,6 +112,11 @@ zero-k: check-sim cosim layout $(VENV_READY)
 limit-k50: check-sim cosim layout $(VENV_READY)
 	$(SIGNOFF) sim $(CONFIG) limit_k50 --corner tt
 
+# Run the pumps alone from -0.45 V, stop them at six phases and hold for 10 us at 85 C, outside CI
+hold-phase: check-sim $(VENV_READY)
+	$(SIGNOFF) sim $(CONFIG) hold_phase --corner tt --at temp=85
+	$(SIGNOFF) sim $(CONFIG) hold_phase --corner ff_hot
+
 # Run the tests and the sign-off of every configuration
 # Every configuration runs even when one fails, and the target fails if any did.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -129,6 +134,18 @@ test: check-test cosim layout $(VENV_READY)
 # The ring's benches simulate its extracted layout, so the layout is built first.
 crossings: check-sim cosim layout $(VENV_READY)
 	$(VENV_PATH) $(PYTHON) bench/crossings_table.py --run --jobs 4
+
+# Lock the whole circuit at the two crossings where the pump clock leaves its band, outside CI
+# Each run empties the bench's folder, so the first run's log is kept aside before the second.
+CROSSINGS_LOCK_RUN := build/signoff/crossings.sim.lock/spec/lock
+
+crossings-lock: check-sim cosim layout $(VENV_READY)
+	$(SIGNOFF) sim signoff/crossings.toml lock --corner ss_cold_rc_low || echo "crossings-lock: a row of the lock missed or the run failed at ss_cold_rc_low"
+	rm -rf build/crossings_lock
+	mkdir -p build/crossings_lock
+	cp -r $(CROSSINGS_LOCK_RUN) build/crossings_lock/ss_cold_rc_low
+	$(SIGNOFF) sim signoff/crossings.toml lock --corner ff_hot_rc_high_low_supply || echo "crossings-lock: a row of the lock missed or the run failed at ff_hot_rc_high_low_supply"
+	cp -r $(CROSSINGS_LOCK_RUN) build/crossings_lock/ff_hot_rc_high_low_supply
 
 clean:
 	rm -rf build

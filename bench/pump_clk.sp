@@ -7,11 +7,13 @@ cdecouple vdd 0 100n
 vsense vdd vdd_block 0
 
 * Step rate code 000, 001, 011, 111, then start and stop it at ten phases
-* Each stop lands at a later phase of the output than the one before, six at 111 and
-* four at 001. The start and stop times are listed again in the control block below.
-vrate0 drive0 0 pwl(0 0 1.2u 0 1.2002u {vdd} 3u {vdd} 3.0002u 0 3.1u 0 3.1002u {vdd} 3.22u {vdd} 3.2202u 0 3.45u 0 3.4502u {vdd} 3.574u {vdd} 3.5742u 0 3.8u 0 3.8002u {vdd} 3.928u {vdd} 3.9282u 0 4.15u 0 4.1502u {vdd} 4.282u {vdd} 4.2822u 0 4.5u 0 4.5002u {vdd} 4.636u {vdd} 4.6362u 0 4.85u 0 4.8502u {vdd} 4.99u {vdd} 4.9902u 0 5.2u 0 5.2002u {vdd} 5.33u {vdd} 5.3302u 0 5.55u 0 5.5502u {vdd} 5.697u {vdd} 5.6972u 0 5.9u 0 5.9002u {vdd} 6.064u {vdd} 6.0642u 0 6.25u 0 6.2502u {vdd} 6.431u {vdd} 6.4312u 0)
-vrate1 drive1 0 pwl(0 0 2.2u 0 2.2002u {vdd} 3u {vdd} 3.0002u 0 3.1u 0 3.1002u {vdd} 3.22u {vdd} 3.2202u 0 3.45u 0 3.4502u {vdd} 3.574u {vdd} 3.5742u 0 3.8u 0 3.8002u {vdd} 3.928u {vdd} 3.9282u 0 4.15u 0 4.1502u {vdd} 4.282u {vdd} 4.2822u 0 4.5u 0 4.5002u {vdd} 4.636u {vdd} 4.6362u 0 4.85u 0 4.8502u {vdd} 4.99u {vdd} 4.9902u 0)
-vrate2 drive2 0 pwl(0 0 2.6u 0 2.6002u {vdd} 3u {vdd} 3.0002u 0 3.1u 0 3.1002u {vdd} 3.22u {vdd} 3.2202u 0 3.45u 0 3.4502u {vdd} 3.574u {vdd} 3.5742u 0 3.8u 0 3.8002u {vdd} 3.928u {vdd} 3.9282u 0 4.15u 0 4.1502u {vdd} 4.282u {vdd} 4.2822u 0 4.5u 0 4.5002u {vdd} 4.636u {vdd} 4.6362u 0 4.85u 0 4.8502u {vdd} 4.99u {vdd} 4.9902u 0)
+* Each stop lands at a later phase of the output than the one before, six at 111 in slots
+* of 200 ns and four at 001 in slots of 350 ns, each long enough for the last pulse at the
+* slowest crossing to end. The start and stop times are listed again in the control block
+* below.
+vrate0 drive0 0 pwl(0 0 0.4u 0 0.4002u {vdd} 2.2u {vdd} 2.2002u 0 2.3u 0 2.3002u {vdd} 2.42u {vdd} 2.4202u 0 2.5u 0 2.5002u {vdd} 2.624u {vdd} 2.6242u 0 2.7u 0 2.7002u {vdd} 2.828u {vdd} 2.8282u 0 2.9u 0 2.9002u {vdd} 3.032u {vdd} 3.0322u 0 3.1u 0 3.1002u {vdd} 3.236u {vdd} 3.2362u 0 3.3u 0 3.3002u {vdd} 3.44u {vdd} 3.4402u 0 3.5u 0 3.5002u {vdd} 3.63u {vdd} 3.6302u 0 3.85u 0 3.8502u {vdd} 3.997u {vdd} 3.9972u 0 4.2u 0 4.2002u {vdd} 4.364u {vdd} 4.3642u 0 4.55u 0 4.5502u {vdd} 4.731u {vdd} 4.7312u 0)
+vrate1 drive1 0 pwl(0 0 1.4u 0 1.4002u {vdd} 2.2u {vdd} 2.2002u 0 2.3u 0 2.3002u {vdd} 2.42u {vdd} 2.4202u 0 2.5u 0 2.5002u {vdd} 2.624u {vdd} 2.6242u 0 2.7u 0 2.7002u {vdd} 2.828u {vdd} 2.8282u 0 2.9u 0 2.9002u {vdd} 3.032u {vdd} 3.0322u 0 3.1u 0 3.1002u {vdd} 3.236u {vdd} 3.2362u 0 3.3u 0 3.3002u {vdd} 3.44u {vdd} 3.4402u 0)
+vrate2 drive2 0 pwl(0 0 1.8u 0 1.8002u {vdd} 2.2u {vdd} 2.2002u 0 2.3u 0 2.3002u {vdd} 2.42u {vdd} 2.4202u 0 2.5u 0 2.5002u {vdd} 2.624u {vdd} 2.6242u 0 2.7u 0 2.7002u {vdd} 2.828u {vdd} 2.8282u 0 2.9u 0 2.9002u {vdd} 3.032u {vdd} 3.0322u 0 3.1u 0 3.1002u {vdd} 3.236u {vdd} 3.2362u 0 3.3u 0 3.3002u {vdd} 3.44u {vdd} 3.4402u 0)
 
 * Drive the rate pins through controller buffers
 xbuffer0 drive0 0 0 vdd vdd rate0 sky130_fd_sc_hd__buf_2
@@ -32,16 +34,16 @@ cwire out 0 5f
 .control
 set num_threads=1
 save v(out) v(rate0) v(vdd_block) i(vsense)
-echo "running pump clock transient"
-tran 20p 6.6u 0 100p
-echo "measuring rates"
+echo "pump_clk: running 4.9 us, idle, three rates and ten stops"
+tran 20p 4.9u 0 100p
+echo "pump_clk: measuring rates"
 let failures = 0
 
 * Find enable edge at the rate0 pin
 let enable = -1
 meas tran enable when v(rate0)=half rise=1 > /dev/null
 if enable < 0
-  echo "error: no enable edge"
+  echo "pump_clk: error: no enable edge"
   let failures = failures + 1
 end
 
@@ -59,17 +61,17 @@ let rise3 = -1
 let rise4 = -1
 let rise5 = -1
 let rise6 = -1
-meas tran rise1 when v(out)=half rise=1 td=1.2u > /dev/null
-meas tran rise2 when v(out)=half rise=2 td=1.2u > /dev/null
-meas tran rise3 when v(out)=half rise=3 td=1.2u > /dev/null
-meas tran rise4 when v(out)=half rise=4 td=1.2u > /dev/null
-meas tran rise5 when v(out)=half rise=5 td=1.2u > /dev/null
-meas tran rise6 when v(out)=half rise=6 td=1.2u > /dev/null
+meas tran rise1 when v(out)=half rise=1 td=0.4u > /dev/null
+meas tran rise2 when v(out)=half rise=2 td=0.4u > /dev/null
+meas tran rise3 when v(out)=half rise=3 td=0.4u > /dev/null
+meas tran rise4 when v(out)=half rise=4 td=0.4u > /dev/null
+meas tran rise5 when v(out)=half rise=5 td=0.4u > /dev/null
+meas tran rise6 when v(out)=half rise=6 td=0.4u > /dev/null
 
 * Measure settled periods and high phases
 * Each window holds four whole periods. The list gives its start and the end of its rate.
-compose window_start values 1.6u 2.35u 2.75u
-compose window_end values 2.2u 2.6u 3.0u
+compose window_start values 0.8u 1.55u 1.95u
+compose window_end values 1.4u 1.8u 2.2u
 let periods = vector(3)
 let duty = vector(3)
 let high_phase = vector(3)
@@ -94,7 +96,7 @@ while window < 3
     let n = n + 1
   end
   if first < 0 or rising[4] < 0 or rising[4] > window_end[window] or falling[3] < 0
-    echo "error: no four settled periods in window $&window"
+    echo "pump_clk: error: no four settled periods in window $&window"
     let failures = failures + 1
     let rising[4] = rising[0] + 1
   end
@@ -111,8 +113,8 @@ let f111 = 1e-6 / periods[2]
 * Measure supply power over the 111 window
 let start111 = -1
 let stop111 = -1
-meas tran start111 when v(out)=half rise=1 td=2.75u > /dev/null
-meas tran stop111 when v(out)=half rise=5 td=2.75u > /dev/null
+meas tran start111 when v(out)=half rise=1 td=1.95u > /dev/null
+meas tran stop111 when v(out)=half rise=5 td=1.95u > /dev/null
 let supply_power = v(vdd_block) * i(vsense)
 let power111 = -1
 if start111 > 0 and stop111 > start111
@@ -124,7 +126,7 @@ let first_period = rise2 - rise1
 let first_period_error = (first_period - period001) / period001 * 100
 let pump_clock = -1
 if rise6 < 0
-  echo "error: fewer than six output rises at 001"
+  echo "pump_clk: error: fewer than six output rises at 001"
   let failures = failures + 1
 else
   if abs(rise6 - rise5 - period001) le 0.05 * period001
@@ -144,21 +146,22 @@ else
   end
 end
 if pump_clock < 0
-  echo "error: no period within 5% in the first five"
+  echo "pump_clk: error: no period within 5% in the first five"
   let failures = failures + 1
 end
 
 * Measure shortest high pulse after every stop
 * A stop at 111 is judged against the settled high phase at 111, and one at 001 against 001.
-echo "measuring stops"
-compose stop_start values 3.1u 3.45u 3.8u 4.15u 4.5u 4.85u 5.2u 5.55u 5.9u 6.25u
-compose stop_time values 3.22u 3.574u 3.928u 4.282u 4.636u 4.99u 5.33u 5.697u 6.064u 6.431u
+echo "pump_clk: measuring stops"
+compose stop_start values 2.3u 2.5u 2.7u 2.9u 3.1u 3.3u 3.5u 3.85u 4.2u 4.55u
+compose stop_time values 2.42u 2.624u 2.828u 3.032u 3.236u 3.44u 3.63u 3.997u 4.364u 4.731u
+compose stop_until values 2.495u 2.695u 2.895u 3.095u 3.295u 3.495u 3.845u 4.195u 4.545u 4.895u
 compose stop_window values 2 2 2 2 2 2 0 0 0 0
 let runt = 1000
 let stop = 0
 while stop < 10
   let from = stop_start[stop]
-  let until = stop_start[stop] + 345n
+  let until = stop_until[stop]
   let last_fall = -1
   let last_rise = -1
   let resting = -1
@@ -171,7 +174,7 @@ while stop < 10
     meas tran last_rise when v(out)=half rise=LAST from=$&from to=$&last_fall > /dev/null
   end
   if last_rise < from or resting > half
-    echo "error: stop $&stop gave no whole pulse or did not stop"
+    echo "pump_clk: error: stop $&stop gave no whole pulse or did not stop"
     let failures = failures + 1
   else
     let pulse = (last_fall - last_rise) / high_phase[stop_window[stop]] * 100
@@ -183,7 +186,7 @@ while stop < 10
         let pulse = first_pulse
       end
     end
-    echo "stop $&stop shortest high pulse after the stop $&pulse %"
+    echo "pump_clk: stop $&stop shortest high pulse after the stop $&pulse %"
     if pulse < runt
       let runt = pulse
     end
@@ -193,7 +196,7 @@ end
 
 * Stop on any missing figure
 if failures > 0
-  echo "error: $&failures figures could not be measured"
+  echo "pump_clk: error: $&failures figures could not be measured"
   quit 1
 end
 

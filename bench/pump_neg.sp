@@ -62,16 +62,22 @@ xdut clk en vbb vdd_block 0 pump_neg
 
 .control
 set num_threads=1
-save v(vbb) v(vdd_block) i(vsense) v(xdut.branch_a) v(xdut.branch_b)
-+ v(xdut.gate_pa) v(xdut.gate_pb) v(xdut.gate_na) v(xdut.gate_nb)
-+ v(xdut.park_gate) v(xdut.park_gate_n) v(clk)
-let failures = 0
+save v(vbb) v(vdd_block) i(vsense) v(clk) v(en)
++ v(xdut.branch_a) v(xdut.branch_b) v(xdut.gate_pa) v(xdut.gate_pb) v(xdut.gate_na) v(xdut.gate_nb)
++ v(xdut.park_gate) v(xdut.park_gate_n) v(xdut.phase_a) v(xdut.phase_b)
++ v(xdut.phase0) v(xdut.phase1) v(xdut.middle0) v(xdut.middle1) v(xdut.delay1)
++ @m.xdut.xswitch_pa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xswitch_pb.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xswitch_na.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xswitch_nb.msky130_fd_pr__nfet_g5v0d10v5[id]
 let fwd_worst = 0
 
 * Declare figures that outlive one run
 * A vector made after a run belongs to that run's plot and is gone after the next one.
 let fwd_steady_111_mv = 0
 let fwd_steady_001_mv = 0
+let overlap_111_fc = 0
+let overlap_001_fc = 0
+let step_045_mv = 0
+let step_045_001_mv = 0
 let rise2 = 0
 let fall2 = 0
 let rise3 = 0
@@ -81,23 +87,31 @@ let stop_end = 0
 let run_end = 0
 let phase = 0
 let fwd_stop = -1
+let first_pulse_ns = 0
+let settled_pulse_ns = 0
 
 * Start from 0 V and watch every pump junction
+* N+ nodes in the p-well forward-bias below VBB, p+ nodes in the n-well on VSS above 0 V,
+* the plates and switch drives below 0 V or above VDD, and the p-well above its deep n-well.
 echo "pump_neg: start from 0 V, 1 us at 50 MHz"
 tran 50p 1.1u 0 100p
-let below_branch_a = v(vbb) - v(xdut.branch_a)
-let below_branch_b = v(vbb) - v(xdut.branch_b)
-let below_gate_na = v(vbb) - v(xdut.gate_na)
-let below_gate_nb = v(vbb) - v(xdut.gate_nb)
-meas tran fwd1 max v(xdut.branch_a)
-meas tran fwd2 max v(xdut.branch_b)
-meas tran fwd3 max v(xdut.gate_pa)
-meas tran fwd4 max v(xdut.gate_pb)
-meas tran fwd5 max below_branch_a
-meas tran fwd6 max below_branch_b
-meas tran fwd7 max below_gate_na
-meas tran fwd8 max below_gate_nb
-let fwd_worst = max(fwd_worst, max(max(max(fwd1, fwd2), max(fwd3, fwd4)), max(max(fwd5, fwd6), max(fwd7, fwd8))))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
+let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
+let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
+meas tran fwd_start max forward from=100n to=1.1u
+let fwd_worst = max(fwd_worst, fwd_start)
+let fwd_start_mv = fwd_start*1e3
+echo "fwd_start_mv = $&fwd_start_mv"
 meas tran step_first find v(vbb) at=155n
 meas tran step_last find v(vbb) at=315n
 let step_000_mv = (step_first - step_last)/8*1e3
@@ -107,29 +121,50 @@ echo "step_000_mv = $&step_000_mv"
 echo "pump_neg: step from -0.2 V"
 alter vstart dc=-0.2
 tran 50p 400n 0 100p
-let below_branch_a = v(vbb) - v(xdut.branch_a)
-let below_branch_b = v(vbb) - v(xdut.branch_b)
-meas tran fwd1 max v(xdut.branch_a)
-meas tran fwd2 max v(xdut.branch_b)
-meas tran fwd5 max below_branch_a
-meas tran fwd6 max below_branch_b
-let fwd_worst = max(fwd_worst, max(max(fwd1, fwd2), max(fwd5, fwd6)))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
+let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
+let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
+meas tran fwd_shallow max forward from=100n to=400n
+let fwd_worst = max(fwd_worst, fwd_shallow)
 meas tran step_first find v(vbb) at=155n
 meas tran step_last find v(vbb) at=315n
 let step_020_mv = (step_first - step_last)/8*1e3
 echo "step_020_mv = $&step_020_mv"
 
-* Measure the step and power at -0.45 V
+* Measure the step, power and overlap at -0.45 V
+* The overlap is the charge that flows from VSS into the well through the restore and the
+* transfer switch of one branch at once, integrated as the smaller of the two currents in
+* their reverse directions and given as the mean per cycle of the worse branch. The kit's
+* drain current is a magnitude, so each is counted only while the branch lies between the
+* switch's two rails, where it can flow that way alone.
 echo "pump_neg: step from -0.45 V"
 alter vstart dc=-0.45
 tran 50p 400n 0 100p
-let below_branch_a = v(vbb) - v(xdut.branch_a)
-let below_branch_b = v(vbb) - v(xdut.branch_b)
-meas tran fwd1 max v(xdut.branch_a)
-meas tran fwd2 max v(xdut.branch_b)
-meas tran fwd5 max below_branch_a
-meas tran fwd6 max below_branch_b
-let fwd_worst = max(fwd_worst, max(max(fwd1, fwd2), max(fwd5, fwd6)))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
+let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
+let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
+meas tran fwd_deep_start max forward from=100n to=400n
+let fwd_worst = max(fwd_worst, fwd_deep_start)
 meas tran step_first find v(vbb) at=155n
 meas tran step_last find v(vbb) at=315n
 let step_045_mv = (step_first - step_last)/8*1e3
@@ -138,19 +173,39 @@ let block_power = v(vdd_block)*i(vsense)
 meas tran supply_power avg block_power from=155n to=315n
 let power_uw = supply_power*1e6
 echo "power_uw = $&power_uw"
+let restore_a = @m.xdut.xswitch_pa.msky130_fd_pr__pfet_01v8[id]*(0 gt v(xdut.branch_a))
+let transfer_a = @m.xdut.xswitch_na.msky130_fd_pr__nfet_g5v0d10v5[id]*(v(xdut.branch_a) gt v(vbb))
+let through_a = integ(max(0, min(restore_a, transfer_a)))
+let restore_b = @m.xdut.xswitch_pb.msky130_fd_pr__pfet_01v8[id]*(0 gt v(xdut.branch_b))
+let transfer_b = @m.xdut.xswitch_nb.msky130_fd_pr__nfet_g5v0d10v5[id]*(v(xdut.branch_b) gt v(vbb))
+let through_b = integ(max(0, min(restore_b, transfer_b)))
+meas tran through_a_start find through_a at=155n
+meas tran through_a_end find through_a at=315n
+meas tran through_b_start find through_b at=155n
+meas tran through_b_end find through_b at=315n
+let overlap_050_fc = max(through_a_end - through_a_start, through_b_end - through_b_start)/8*1e15
+echo "overlap_050_fc = $&overlap_050_fc"
 
 * Find the open-circuit level on a small well
 echo "pump_neg: open circuit on 1 pF"
 alter vstart dc=-1.0
 alter cwell 1p
 tran 50p 1.5u 0 100p
-let below_branch_a = v(vbb) - v(xdut.branch_a)
-let below_branch_b = v(vbb) - v(xdut.branch_b)
-meas tran fwd1 max v(xdut.branch_a)
-meas tran fwd2 max v(xdut.branch_b)
-meas tran fwd5 max below_branch_a
-meas tran fwd6 max below_branch_b
-let fwd_worst = max(fwd_worst, max(max(fwd1, fwd2), max(fwd5, fwd6)))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
+let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
+let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
+meas tran fwd_open max forward from=100n to=1.5u
+let fwd_worst = max(fwd_worst, fwd_open)
 meas tran voc avg v(vbb) from=1.3u to=1.5u
 meas tran voc_early avg v(vbb) from=1.0u to=1.2u
 let voc_v = voc
@@ -164,13 +219,20 @@ alter vstart dc=-0.45
 alter cwell 20p
 alter @venable[pwl] = [ 0 0 100n 0 100.2n $&supply_level 407n $&supply_level 407.2n 0 450n 0 450.2n $&supply_level 613n $&supply_level 613.2n 0 650n 0 650.2n $&supply_level 819n $&supply_level 819.2n 0 ]
 tran 50p 900n 0 100p
-let below_branch_a = v(vbb) - v(xdut.branch_a)
-let below_branch_b = v(vbb) - v(xdut.branch_b)
-meas tran fwd1 max v(xdut.branch_a)
-meas tran fwd2 max v(xdut.branch_b)
-meas tran fwd5 max below_branch_a
-meas tran fwd6 max below_branch_b
-let fwd_restart = max(max(fwd1, fwd2), max(fwd5, fwd6))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
+let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
+let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
+meas tran fwd_restart max forward from=100n to=900n
 let fwd_restart_mv = fwd_restart*1e3
 echo "fwd_restart_mv = $&fwd_restart_mv"
 let fwd_worst = max(fwd_worst, fwd_restart)
@@ -179,8 +241,6 @@ let fwd_mv = fwd_worst*1e3
 echo "fwd_mv = $&fwd_mv"
 
 * Pump at -0.45 V with the real clock at rate 111
-* Every junction of the block is watched from the fifth cycle on. N+ nodes in the p-well
-* forward-bias below VBB, p+ nodes in the n-well above VSS.
 echo "pump_neg: steady pumping at -0.45 V, real clock at rate 111"
 alter vselect dc=$&supply_level
 alter @vclock[pulse] = [ 0 0 105n 200p 200p 9.8n 20n ]
@@ -189,29 +249,81 @@ alter @venable[pwl] = [ 0 0 100n 0 100.2n $&supply_level ]
 alter @vslow[pwl] = [ 0 0 100n 0 100.2n $&supply_level ]
 alter @vfast[pwl] = [ 0 0 100n 0 100.2n $&supply_level ]
 tran 50p 400n 0 100p
-let above = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
 let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
 let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
 let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
-let forward = max(max(above, below_branch), max(below_gate, below_park))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
 meas tran fwd_steady_fast max forward from=200n to=400n
 let fwd_steady_111_mv = fwd_steady_fast*1e3
 echo "fwd_steady_111_mv = $&fwd_steady_111_mv"
+meas tran fast_rise1 when v(clk)=half_supply rise=1 td=200n
+meas tran fast_rise6 when v(clk)=half_supply rise=6 td=200n
+let restore_a = @m.xdut.xswitch_pa.msky130_fd_pr__pfet_01v8[id]*(0 gt v(xdut.branch_a))
+let transfer_a = @m.xdut.xswitch_na.msky130_fd_pr__nfet_g5v0d10v5[id]*(v(xdut.branch_a) gt v(vbb))
+let through_a = integ(max(0, min(restore_a, transfer_a)))
+let restore_b = @m.xdut.xswitch_pb.msky130_fd_pr__pfet_01v8[id]*(0 gt v(xdut.branch_b))
+let transfer_b = @m.xdut.xswitch_nb.msky130_fd_pr__nfet_g5v0d10v5[id]*(v(xdut.branch_b) gt v(vbb))
+let through_b = integ(max(0, min(restore_b, transfer_b)))
+meas tran through_a_start find through_a at=fast_rise1
+meas tran through_a_end find through_a at=fast_rise6
+meas tran through_b_start find through_b at=fast_rise1
+meas tran through_b_end find through_b at=fast_rise6
+let overlap_111_fc = max(through_a_end - through_a_start, through_b_end - through_b_start)/5*1e15
+echo "overlap_111_fc = $&overlap_111_fc"
 
 * Pump at -0.45 V with the real clock at rate 001
 echo "pump_neg: steady pumping at -0.45 V, real clock at rate 001"
 alter @vfast[pwl] = [ 0 0 1u 0 ]
 tran 50p 700n 0 100p
-let above = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
 let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
 let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
 let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
-let forward = max(max(above, below_branch), max(below_gate, below_park))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
 meas tran fwd_steady_slow max forward from=300n to=700n
 let fwd_steady_001_mv = fwd_steady_slow*1e3
 echo "fwd_steady_001_mv = $&fwd_steady_001_mv"
 let fwd_steady_mv = max(fwd_steady_111_mv, fwd_steady_001_mv)
 echo "fwd_steady_mv = $&fwd_steady_mv"
+meas tran slow_rise1 when v(clk)=half_supply rise=1 td=300n
+meas tran slow_rise5 when v(clk)=half_supply rise=5 td=300n
+meas tran slow_well1 find v(vbb) at=slow_rise1
+meas tran slow_well5 find v(vbb) at=slow_rise5
+let step_045_001_mv = (slow_well1 - slow_well5)/4*1e3
+echo "step_045_001_mv = $&step_045_001_mv"
+let restore_a = @m.xdut.xswitch_pa.msky130_fd_pr__pfet_01v8[id]*(0 gt v(xdut.branch_a))
+let transfer_a = @m.xdut.xswitch_na.msky130_fd_pr__nfet_g5v0d10v5[id]*(v(xdut.branch_a) gt v(vbb))
+let through_a = integ(max(0, min(restore_a, transfer_a)))
+let restore_b = @m.xdut.xswitch_pb.msky130_fd_pr__pfet_01v8[id]*(0 gt v(xdut.branch_b))
+let transfer_b = @m.xdut.xswitch_nb.msky130_fd_pr__nfet_g5v0d10v5[id]*(v(xdut.branch_b) gt v(vbb))
+let through_b = integ(max(0, min(restore_b, transfer_b)))
+meas tran through_a_start find through_a at=slow_rise1
+meas tran through_a_end find through_a at=slow_rise5
+meas tran through_b_start find through_b at=slow_rise1
+meas tran through_b_end find through_b at=slow_rise5
+let overlap_001_fc = max(through_a_end - through_a_start, through_b_end - through_b_start)/4*1e15
+echo "overlap_001_fc = $&overlap_001_fc"
+let overlap_fc = max(overlap_111_fc, overlap_001_fc)
+let overlap_pct = overlap_fc/(20e3*step_045_mv)*100
+echo "overlap_fc = $&overlap_fc"
+echo "overlap_pct = $&overlap_pct"
 
 * Find the second clock period at rate 001
 * The stop runs below repeat this start exactly, so their EN falls land at known phases.
@@ -243,11 +355,19 @@ while phase < 6
   alter @venable[pwl] = [ 0 0 100n 0 100.2n $&supply_level $&stop_time $&supply_level $&stop_end 0 ]
   alter @vslow[pwl] = [ 0 0 100n 0 100.2n $&supply_level $&stop_time $&supply_level $&stop_end 0 ]
   tran 50p $&run_end 0 100p
-  let above = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+  let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
   let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
   let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
   let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
-  let forward = max(max(above, below_branch), max(below_gate, below_park))
+  let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+  let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+  let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+  let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+  let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+  let well_high = v(vbb) - v(vdd_block)
+  let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+  let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+  let forward = max(forward_well, forward_other)
   meas tran fwd_phase max forward from=$&stop_time to=$&run_end
   let fwd_phase_mv = fwd_phase*1e3
   echo "pump_neg: stop $&phase at $&stop_time s gives $&fwd_phase_mv mV"
@@ -269,11 +389,19 @@ alter @vfast[pwl] = [ 0 0 100n 0 100.2n $&supply_level 300n $&supply_level 300.2
 alter @vslow[pwl] = [ 0 0 100n 0 100.2n $&supply_level 300n $&supply_level 300.2n 0 450n 0 450.2n $&supply_level ]
 alter @vraise[pwl] = [ 0 0 450n 0 450.2n 1 ]
 tran 50p 3.5u 0 100p
-let above = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
 let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
 let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
 let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
-let forward = max(max(above, below_branch), max(below_gate, below_park))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
 meas tran fwd_deep max forward from=150n to=450n
 meas tran fwd_parked max forward from=450n to=3.5u
 meas tran vbb_stopped find v(vbb) at=450n
@@ -283,5 +411,76 @@ let fwd_parked_mv = fwd_parked*1e3
 echo "pump_neg: well from $&vbb_stopped V to $&vbb_raised V"
 echo "fwd_deep_mv = $&fwd_deep_mv"
 echo "fwd_parked_mv = $&fwd_parked_mv"
+
+* Restart after 13 us stopped
+* The pump runs at rate 111 from -0.45 V, stops with its clock at 400 ns and restarts at
+* 13.4 us. The ordering nodes are printed just before the restart, and the first pulse of
+* the ramp control of branch a is timed against the fifth.
+echo "pump_neg: stop for 13 us, then restart"
+alter vstart dc=-0.45
+alter @vraise[pwl] = [ 0 0 1u 0 ]
+alter @venable[pwl] = [ 0 0 100n 0 100.2n $&supply_level 400n $&supply_level 400.2n 0 13.4u 0 13.4002u $&supply_level ]
+alter @vfast[pwl] = [ 0 0 100n 0 100.2n $&supply_level 400n $&supply_level 400.2n 0 13.4u 0 13.4002u $&supply_level ]
+alter @vslow[pwl] = [ 0 0 100n 0 100.2n $&supply_level 400n $&supply_level 400.2n 0 13.4u 0 13.4002u $&supply_level ]
+save v(vbb) v(vdd_block) v(clk) v(en)
++ v(xdut.branch_a) v(xdut.branch_b) v(xdut.gate_pa) v(xdut.gate_pb) v(xdut.gate_na) v(xdut.gate_nb)
++ v(xdut.park_gate) v(xdut.park_gate_n) v(xdut.phase_a) v(xdut.phase_b)
++ v(xdut.phase0) v(xdut.phase1) v(xdut.middle0) v(xdut.middle1) v(xdut.delay0) v(xdut.delay1)
++ v(xdut.end0) v(xdut.end1) v(xdut.enable_n) v(xdut.enable_latched) v(xdut.gated) v(xdut.gated_n)
+tran 50p 13.8u 0 100p
+let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
+let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
+let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
+let below_park = max(v(vbb) - v(xdut.park_gate), v(vbb) - v(xdut.park_gate_n))
+let plate_low = max(-v(xdut.phase_a), -v(xdut.phase_b))
+let plate_high = max(v(xdut.phase_a), v(xdut.phase_b)) - v(vdd_block)
+let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0), -v(xdut.middle1)))
+let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
+let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
+let well_high = v(vbb) - v(vdd_block)
+let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward = max(forward_well, forward_other)
+meas tran fwd_resume max forward from=150n to=13.8u
+let fwd_resume_mv = fwd_resume*1e3
+echo "fwd_resume_mv = $&fwd_resume_mv"
+meas tran restart_enable_n find v(xdut.enable_n) at=13.399u
+meas tran restart_enable_latched find v(xdut.enable_latched) at=13.399u
+meas tran restart_gated find v(xdut.gated) at=13.399u
+meas tran restart_gated_n find v(xdut.gated_n) at=13.399u
+meas tran restart_park_gate find v(xdut.park_gate) at=13.399u
+meas tran restart_park_gate_n find v(xdut.park_gate_n) at=13.399u
+meas tran restart_phase0 find v(xdut.phase0) at=13.399u
+meas tran restart_phase1 find v(xdut.phase1) at=13.399u
+meas tran restart_middle0 find v(xdut.middle0) at=13.399u
+meas tran restart_middle1 find v(xdut.middle1) at=13.399u
+meas tran restart_delay0 find v(xdut.delay0) at=13.399u
+meas tran restart_delay1 find v(xdut.delay1) at=13.399u
+meas tran restart_end0 find v(xdut.end0) at=13.399u
+meas tran restart_end1 find v(xdut.end1) at=13.399u
+echo "restart_enable_n_v = $&restart_enable_n"
+echo "restart_enable_latched_v = $&restart_enable_latched"
+echo "restart_gated_v = $&restart_gated"
+echo "restart_gated_n_v = $&restart_gated_n"
+echo "restart_park_gate_v = $&restart_park_gate"
+echo "restart_park_gate_n_v = $&restart_park_gate_n"
+echo "restart_phase0_v = $&restart_phase0"
+echo "restart_phase1_v = $&restart_phase1"
+echo "restart_middle0_v = $&restart_middle0"
+echo "restart_middle1_v = $&restart_middle1"
+echo "restart_delay0_v = $&restart_delay0"
+echo "restart_delay1_v = $&restart_delay1"
+echo "restart_end0_v = $&restart_end0"
+echo "restart_end1_v = $&restart_end1"
+meas tran first_rise when v(xdut.delay1)=half_supply rise=1 td=13.4u
+meas tran first_fall when v(xdut.delay1)=half_supply fall=1 td=13.4u
+meas tran settled_rise when v(xdut.delay1)=half_supply rise=5 td=13.4u
+meas tran settled_fall when v(xdut.delay1)=half_supply fall=5 td=13.4u
+let first_pulse_ns = (first_fall - first_rise)*1e9
+let settled_pulse_ns = (settled_fall - settled_rise)*1e9
+echo "first_pulse_ns = $&first_pulse_ns"
+echo "settled_pulse_ns = $&settled_pulse_ns"
+let first_pulse_pct = 100*first_pulse_ns/settled_pulse_ns
+echo "first_pulse_pct = $&first_pulse_pct"
 .endc
 .end

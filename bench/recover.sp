@@ -48,14 +48,19 @@ xjunwell vdd 0 vbb ref rst_n en k5 k4 k3 k2 k1 k0
 
 .control
 set num_threads=1
-save v(vbb) v(xjunwell.ring_clk)
-+ v(xjunwell.xpump_neg.branch_a) v(xjunwell.xpump_neg.branch_b)
-+ v(xjunwell.xpump_neg.gate_pa) v(xjunwell.xpump_neg.gate_pb)
-+ v(xjunwell.xpump_neg.gate_na) v(xjunwell.xpump_neg.gate_nb)
-+ v(xjunwell.xpump_ret.share_a) v(xjunwell.xpump_ret.share_b)
-+ v(xjunwell.xpump_ret.gate_pa) v(xjunwell.xpump_ret.gate_pb)
-+ v(xjunwell.xpump_ret.clamp_gate) v(xjunwell.xpump_ret.clamp_gate_n)
-+ v(xjunwell.xpump_neg.park_gate) v(xjunwell.xpump_neg.park_gate_n)
+save v(vbb) v(xjunwell.ring_clk) v(vdd)
+
+* List every pump junction by the way it forward-biases
+* N+ nodes in the isolated p-well on VBB, p+ nodes in an n-well on VSS, n+ nodes in the
+* substrate, p+ nodes in an n-well on VDD, and the return pump's switched n-wells.
+set below_vbb = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_na xpump_neg.gate_nb xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.clamp_gate xpump_ret.clamp_gate_n )
+set above_vss = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_pa xpump_neg.gate_pb xpump_ret.share_a xpump_ret.share_b xpump_ret.gate_pa xpump_ret.gate_pb xpump_ret.gate_ta xpump_ret.gate_tb )
+set below_vss = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.nwell_a xpump_ret.nwell_b )
+set above_vdd = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.clamp_gate )
+foreach node $below_vbb $above_vss $below_vss $above_vdd
+  save v(xjunwell.$node)
+end
+
 echo "recover: running 8.1 us"
 tran 100p 8.1u
 
@@ -67,36 +72,64 @@ let vbb_max_mv = vbb_high*1e3
 meas tran vbb_end find v(vbb) at=8.1u
 let vbb_end_v = vbb_end
 
-* Watch every pump junction while the well rises
-* The negative pump is stopped while the return pump lifts the well from -1.0 V, so its
-* n+ nodes in the isolated p-well must follow VBB up and never stay below it.
-meas tran above1 max v(xjunwell.xpump_neg.branch_a) from=100n to=8.1u
-meas tran above2 max v(xjunwell.xpump_neg.branch_b) from=100n to=8.1u
-meas tran above3 max v(xjunwell.xpump_neg.gate_pa) from=100n to=8.1u
-meas tran above4 max v(xjunwell.xpump_neg.gate_pb) from=100n to=8.1u
-meas tran above5 max v(xjunwell.xpump_ret.share_a) from=100n to=8.1u
-meas tran above6 max v(xjunwell.xpump_ret.share_b) from=100n to=8.1u
-meas tran above7 max v(xjunwell.xpump_ret.gate_pa) from=100n to=8.1u
-meas tran above8 max v(xjunwell.xpump_ret.gate_pb) from=100n to=8.1u
-let below_branch_a = v(vbb) - v(xjunwell.xpump_neg.branch_a)
-let below_branch_b = v(vbb) - v(xjunwell.xpump_neg.branch_b)
-let below_gate_na = v(vbb) - v(xjunwell.xpump_neg.gate_na)
-let below_gate_nb = v(vbb) - v(xjunwell.xpump_neg.gate_nb)
-let below_clamp = v(vbb) - v(xjunwell.xpump_ret.clamp_gate)
-let below_clamp_n = v(vbb) - v(xjunwell.xpump_ret.clamp_gate_n)
-let below_park = v(vbb) - v(xjunwell.xpump_neg.park_gate)
-let below_park_n = v(vbb) - v(xjunwell.xpump_neg.park_gate_n)
-meas tran below1 max below_branch_a from=100n to=8.1u
-meas tran below2 max below_branch_b from=100n to=8.1u
-meas tran below3 max below_gate_na from=100n to=8.1u
-meas tran below4 max below_gate_nb from=100n to=8.1u
-meas tran below5 max below_clamp from=100n to=8.1u
-meas tran below6 max below_clamp_n from=100n to=8.1u
-meas tran below7 max below_park from=100n to=8.1u
-meas tran below8 max below_park_n from=100n to=8.1u
-let above = max(max(max(above1, above2), max(above3, above4)), max(max(above5, above6), max(above7, above8)))
-let below = max(max(max(below1, below2), max(below3, below4)), max(max(below5, below6), max(below7, below8)))
-let fwd_mv = 1e3*max(above, below)
+* Watch every pump junction
+* The worst node and the time of its worst excursion are printed beside the figure.
+let fwd_worst = -1
+let fwd_at = 0
+set fwd_node = none
+foreach node $below_vbb
+  let margin = v(vbb) - v(xjunwell.$node)
+  meas tran peak max margin from=100n to=8.1u
+  meas tran peak_at max_at margin from=100n to=8.1u
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "$node below VBB"
+  end
+end
+foreach node $above_vss
+  let margin = v(xjunwell.$node)
+  meas tran peak max margin from=100n to=8.1u
+  meas tran peak_at max_at margin from=100n to=8.1u
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "$node above ground"
+  end
+end
+foreach node $below_vss
+  let margin = -v(xjunwell.$node)
+  meas tran peak max margin from=100n to=8.1u
+  meas tran peak_at max_at margin from=100n to=8.1u
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "$node below ground"
+  end
+end
+foreach node $above_vdd
+  let margin = v(xjunwell.$node) - v(vdd)
+  meas tran peak max margin from=100n to=8.1u
+  meas tran peak_at max_at margin from=100n to=8.1u
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "$node above VDD"
+  end
+end
+foreach branch a b
+  let margin = max(v(xjunwell.xpump_ret.share_$branch), v(vbb)) - v(xjunwell.xpump_ret.nwell_$branch)
+  meas tran peak max margin from=100n to=8.1u
+  meas tran peak_at max_at margin from=100n to=8.1u
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "p+ above xpump_ret.nwell_$branch"
+  end
+end
+let fwd_mv = 1e3*fwd_worst
+let fwd_at_us = 1e6*fwd_at
+echo "recover: worst junction $fwd_node by $&fwd_mv mV at $&fwd_at_us us"
 
 * Report the zero-bias ring rate seen during the first count
 meas tran tring_a when v(xjunwell.ring_clk)=0.9 rise=20

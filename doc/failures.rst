@@ -117,9 +117,12 @@ High phase longer than the low phase
    duty cycle is now 49.7 to 50.1% at every corner and crossing.
 
 Divider powered up high
-   The first divider rested high after power-up and gave one output edge at
-   rate 000 (idle_edges = 1 at tt). Fix: the divider is reset about 400 ns
-   after rate0 falls, through a 167 fF MIM discharged at about 0.4 uA.
+   The first divider, a kit flip-flop, rested high after power-up and gave
+   one output edge at rate 000 (idle_edges = 1 at tt). Fix: the divider is
+   reset about 400 ns after rate0 falls, through a 167 fF MIM discharged at
+   about 0.4 uA. The hand-built divider that replaced the kit flip-flop keeps
+   that clear node, which now holds the divider's output high as a static
+   level while the clock is stopped, and at power-up too.
 
 First periods short after enable
    With the divider, the first periods after enable ran 16% short at tt,
@@ -132,7 +135,11 @@ Runts when the rate falls mid-edge
    ff_hot_low_supply and 70.9% at sf. Fix: rate0 is sampled as the output
    falls, and the ring runs while rate0, that sample or the output is high.
    It is therefore gated only just after an edge that left the output low.
-   The shortest last pulse is now 97.7% or more of a settled high phase.
+   The shortest last pulse is now 97.7% or more of a settled high phase. The
+   hand-built stop order keeps the same rule with a static latch that is set
+   while rate0 is high and cleared while the output is high, and gives 99.2%
+   or more at tt, ss_cold and ff_hot and 95.7% or more at the crossings
+   (pump_clk bench, 2026-12-23).
 
 Rates compressed at ss_cold
    With minimum inner devices the divided clock gave 25.9 MHz at 011 and
@@ -152,6 +159,20 @@ Power and mismatch of the divided clock
    reference diode and the three legs four times larger in area, which gives
    11.6% at rate 001 in CI at the same corners, and the power row stays listed at
    55.1 uW at ff_hot. The committed design before the divider gave 9.1%.
+
+   The kit flip-flops, the sampling flop and the or3 then gave way to a
+   hand-built single-phase divider and a static stop latch, 27 MOSFETs in
+   place of 78, and the block fell from 113 to 64 MOSFETs. The first cut
+   kept the three legs equal and ran 3% above the kit version, with
+   51.0 uW and 59.9 MHz at rate 111 at ff_hot (pump_clk bench, 2026-12-23).
+   Cause: power follows the rate, and the bias alone draws 16.4 uW at ff_hot.
+   Fix: the third leg is three quarters of a unit (L = 5.3 um), which gave
+   47.4 uW and 54.6 MHz. That left rate 011 at sf at 39.8 MHz, over its
+   39.6 MHz bound, so the resistor was lengthened from 1060 to 1085 um. The
+   clock now takes 46.4 uW at ff_hot, and rate 001 spreads by 11.35%
+   sigma/mean over the 30 fixed-seed samples at tt. At the crossing
+   ff_hot_rc_high_low_supply rate 111 falls to 37.95 MHz, below its 40 MHz
+   floor, a new miss of the resistor-corner cause above.
 
 Well junction
 -------------

@@ -22,7 +22,7 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
-WORKERS = 3
+WORKERS = 2
 
 RING_LEVELS_V = (0.0, -0.1, -0.2, -0.3, -0.45, -0.6, -0.8, -1.0)
 NEG_LEVELS_V = (0.0, -0.2, -0.45, -0.7, -1.0)
@@ -280,7 +280,7 @@ def pump_steps(results, rate, where):
 
 
 def characterise(setup, say=print, runner=run_deck, workers=WORKERS):
-    """Run every block simulation of the model, at most three at once."""
+    """Run every block simulation of the model, at most two at once."""
     began = time.monotonic()
 
     # Find the stage's switching point and noise first, for the edge slopes

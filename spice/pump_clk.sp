@@ -6,16 +6,17 @@
 * The current falls at slow corners where the ring at a fixed current runs fast, and rises
 * at fast hot corners where it runs slow, so the frequency holds over corners. It holds only
 * while the resistor corner follows the MOS corner.
-xrref vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=1060 ; about 1 uA at tt, sets 15 MHz at rate 001
+xrref vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=1085 ; about 1 uA at tt, sets 15 MHz at rate 001
 xnref1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one leg unit, large because the leg-to-diode match sets the rate-001 spread
 
 * Sum thermometer legs
-* Keep the slow leg on at 000 so that the bias is live when the ring starts. Every leg is one
-* unit device, because narrow devices shift their threshold by a different amount at each corner.
+* Keep the slow leg on at 000 so that the bias is live when the ring starts. Every leg has the
+* unit's width, because narrow devices shift their threshold by a different amount at each
+* corner. The third leg is longer, so that rate 111 runs near 50 MHz and within the power row.
 xleg0 pbias nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit leg
 xleg1 leg1 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitch1 pbias rate1 leg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; switch, no current limit
-xleg2 leg2 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg2 leg2 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=5.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three quarters of a unit
 xswitch2 pbias rate2 leg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Mirror legs into starve gates
@@ -29,14 +30,17 @@ xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xhold_p pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 460 fF, kick under 1 mV
 xhold_n nbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 460 fF
 
-* Gate ring with starved NAND
-* The inner devices are twice minimum width, so that their own delay stays small beside
-* the starved edge at the fast rate and slow corner.
+* Gate ring with starved gate
+* The ring runs while the output or the keep latch is high. The inner devices are twice
+* minimum width, so that their own delay stays small beside the starved edge at the fast
+* rate and slow corner.
 xps0 top0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, for output resistance
 xpa0 ring0 ring4 top0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb0 ring0 run top0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb0 gate0 out top0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc0 ring0 keep gate0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xna0 ring0 ring4 stack0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnb0 stack0 run bottom0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb0 stack0 out bottom0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnc0 stack0 keep bottom0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xns0 bottom0 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, for output resistance
 
 * Starve four inverters
@@ -65,35 +69,53 @@ xns4 bottom4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 * first inverter is long to limit the crowbar current of the slow ring edges.
 xpo1 square ring3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xno1 square ring3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpo2 clock square vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives the flop clock pin
+xpo2 clock square vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; sharp edge into four divider gates
 xno2 clock square vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Divide by two for a square output
+* Divide by two in a single-phase clocked flop
 * The ring runs at twice the output rate, and each output phase lasts one whole ring period.
-xdivide clock out_n armed vss vss vdd vdd out out_n sky130_fd_sc_hd__dfrbp_1
+* Out_n is dynamic only while the clock is low in a running ring. Once the ring has stopped,
+* the clear PMOS holds it high and every other node is driven by the resting clock.
+xpd1 sample_top out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd2 sample clock sample_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd1 sample out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd3 precharge clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd2 precharge sample precharge_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd3 precharge_foot clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd4 out_n precharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd4 out_n clock out_n_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd5 out_n_foot precharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpclear out_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, so the first edge wins while hold still rises
+xpout out out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives both pumps' clock inputs
+xnout out out_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
-* Stop the ring only just after a falling output edge
-* The rate is sampled as the output falls, and the ring runs on while the rate, that sample
-* or the output is high. It is therefore gated only right after a clock edge that left the
-* output low, when the gate forces ring0 high as the ring itself would. Gating at any other
-* phase can leave a partial edge on ring3 that clocks the divider into a runt.
-xsample out_n rate0 armed vss vss vdd vdd sampled sky130_fd_sc_hd__dfrtp_1
-xrun rate0 sampled out vss vss vdd vdd run sky130_fd_sc_hd__or3_1
+* Keep the ring running to the next falling output edge
+* Keep is set while rate0 is high and cleared while the output is high, so a rate that
+* falls in a low phase lets one more whole pulse out. The ring is therefore gated only just
+* after a clock edge that left the output low, when the gate forces ring0 high as the ring
+* itself would. Gating at any other phase can leave a partial edge on ring3 that clocks the
+* divider into a runt. The long PMOS delays the clear until the output has risen.
+xnk1 keep_n rate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnk2 keep_n keep keep_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnk3 keep_stack1 out_n keep_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnk4 keep_stack2 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpk1 keep_top rate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, slows the clear
+xpk2 keep_n keep keep_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpk3 keep_n out_n keep_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpk4 keep_n hold keep_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpk5 keep keep_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnk5 keep keep_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Clear the divider after a long stop
-* The divider is reset a few hundred nanoseconds after rate0 falls, long after the last high
-* phase has ended, so that it always rests low. The reset is released within a nanosecond of rate0.
+* Clear the divider and the latch after a long stop
+* Hold falls a few hundred nanoseconds after rate0, long after the last high phase has
+* ended, and then holds out_n high and keep low as static levels. It is also the reset at
+* power-up, where rate0 is low. Hold rises within a few nanoseconds of rate0.
 xpr rate0_n rate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr rate0_n rate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xph hold rate0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; charges the hold node at once
 xnh hold rate0_n drain_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnh1 drain_h nref stack_h vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series off the reference, a fraction of its current
-xnh2 stack_h nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnh1 drain_h nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the reference diode's width, half its current
 xhold_c hold vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 167 fF, sets the clear delay
-xpa armed_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, limits crowbar on the slow ramp
-xna armed_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Add wire loads
 * The period depends on the charge that the top and bottom nodes hold between edges, so
@@ -114,21 +136,27 @@ cw_bottom2 bottom2 vss 1f ; estimated wire
 cw_bottom3 bottom3 vss 1f ; estimated wire
 cw_bottom4 bottom4 vss 1f ; estimated wire
 cw_stack0 stack0 vss 1f ; estimated wire
+cw_gate0 gate0 vss 1f ; estimated wire
 cw_ring0 ring0 vss 2f ; estimated wire
 cw_ring1 ring1 vss 2f ; estimated wire
 cw_ring2 ring2 vss 2f ; estimated wire
 cw_ring3 ring3 vss 2f ; estimated wire
 cw_ring4 ring4 vss 2f ; estimated wire
 cw_square square vss 1f ; estimated wire
-cw_clock clock vss 1f ; estimated wire
-cw_out_n out_n vss 1f ; estimated wire
-cw_run run vss 2f ; estimated wire
-cw_sampled sampled vss 1f ; estimated wire
+cw_clock clock vss 2f ; estimated wire
+cw_sample sample vss 1f ; estimated wire
+cw_sample_top sample_top vss 1f ; estimated wire
+cw_precharge precharge vss 1f ; estimated wire
+cw_precharge_foot precharge_foot vss 1f ; estimated wire
+cw_out_n out_n vss 2f ; estimated wire
+cw_out_n_foot out_n_foot vss 1f ; estimated wire
+cw_keep keep vss 2f ; estimated wire
+cw_keep_n keep_n vss 1f ; estimated wire
+cw_keep_top keep_top vss 1f ; estimated wire
+cw_keep_stack1 keep_stack1 vss 1f ; estimated wire
+cw_keep_stack2 keep_stack2 vss 1f ; estimated wire
 cw_rate0_n rate0_n vss 1f ; estimated wire
-cw_armed_n armed_n vss 1f ; estimated wire
-cw_armed armed vss 2f ; estimated wire
 cw_drain_h drain_h vss 1f ; estimated wire
-cw_stack_h stack_h vss 1f ; estimated wire
 cw_hold hold vss 1f ; estimated wire
 
 .ends pump_clk

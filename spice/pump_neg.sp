@@ -2,126 +2,225 @@
 
 .subckt pump_neg clk en vbb vdd vss
 
-* Delay enable for ordered start and stop
-* The switches go live a few nanoseconds after EN rises, once the park devices are off, and
-* the clock starts with them. They are released about 35 ns at tt after the gated chain has
-* fallen quiet, so that the last branch ramp ends under closed switches at any rate and at
-* any phase of the clock when EN falls.
-xidle en phase0 phase2 vss vss vdd vdd idle sky130_fd_sc_hd__nor3_1
-xhold_p enable_slow idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rises in a few ns
-xhold_n enable_slow idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, falls in about 35 ns
-xhold_c enable_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 98 fF, sets the stop delay
-xenable_late enable_slow vss vss vdd vdd enable_late sky130_fd_sc_hd__buf_1
-xenable_clock en enable_late vss vss vdd vdd enable_clock sky130_fd_sc_hd__and2_1
-xpark en enable_late vss vss vdd vdd park sky130_fd_sc_hd__nor2_1
-xpark_n park vss vss vdd vdd park_n sky130_fd_sc_hd__inv_1
+* Arm the enable while the clock is high
+* Two latches in turn make the first pulse start a whole low phase after the enable is
+* latched, so the park switches that it releases are open before any switch gate moves. A
+* clocked inverter writes each latch and a weak keeper holds it.
+xclock_n_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the NMOS, equal edges
+xclock_n_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xarm_pc arm_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
+xarm_pe armed_n en arm_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xarm_ne armed_n en arm_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
+xarm_nc arm_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarmed_p armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives a keeper and a writer
+xarmed_n armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_keep_p armed_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xarm_keep_n armed_n armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xarm_hold armed_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps clock kicks within the rails
 
-* Start with the first clock pulse
-* The stopped pump rests as after a rising clock edge, with branch_a on the well. Branch_a's
-* transfer switch therefore closes only after the first pulse, as in steady pumping, and
-* never while branch_a still sits on the well.
-xstarted phase1 vdd enable_late vss vss vdd vdd started started_n sky130_fd_sc_hd__dfrbp_1
+* Latch the armed enable while the clock is low
+* The gated clock therefore passes only whole pulses.
+xwrite_pc write_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
+xwrite_pe enable_n armed write_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwrite_ne enable_n armed write_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
+xwrite_nc write_n clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlatched_p enable_latched enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives the keeper and a NOR
+xlatched_n enable_latched enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeep_p enable_n enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xkeep_n enable_n enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xlatch_hold enable_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps clock kicks within the rails
 
-* Gate the clock and tap it twice
-* The kit's clock gate takes the enable only while the clock is low, so no pulse is ever
-* shorter than a branch ramp.
-xgate clk enable_clock vss vss vdd vdd phase0 sky130_fd_sc_hd__dlclkp_1
-xdelay1a phase0 vss vss vdd vdd phase0d sky130_fd_sc_hd__dlygate4sd3_1
-xdelay1b phase0d vss vss vdd vdd phase1 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2a phase1 vss vss vdd vdd phase1d sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2b phase1d vss vss vdd vdd phase2 sky130_fd_sc_hd__dlygate4sd3_1
-xphase2_n phase2 vss vss vdd vdd phase2_n sky130_fd_sc_hd__inv_1
+* Gate the clock
+xgated_pc gated_top clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; two in series drive two hold stacks
+xgated_pe gated enable_n gated_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgated_nc gated clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xgated_ne gated enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgated_n_p gated_n gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; drives the wide settle PMOS
+xgated_n_n gated_n gated vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* Order the switches around each branch edge
-* A switch closes one delay before its branch moves and opens one delay after the branch
-* settles. The transfer switch of a branch and its restore switch never overlap.
-xrestore_a_n phase0 phase1 enable_late vss vss vdd vdd restore_a_n sky130_fd_sc_hd__nand3_1
-xtransfer_b restore_a_n vss vss vdd vdd transfer_b sky130_fd_sc_hd__inv_1
-xtransfer_a phase0 phase1 started_n vss vss vdd vdd transfer_a sky130_fd_sc_hd__nor3_1
-xrestore_b_n transfer_a vss vss vdd vdd restore_b_n sky130_fd_sc_hd__inv_1
+* Park after the clock has stayed low
+* The settle node is charged within a nanosecond of each gated pulse and discharged slowly while
+* the gated clock is low. It crosses the park threshold about 100 ns after the last pulse, longer
+* than the low phase of the slowest rate and long after the last branch ramp has ended. The
+* first pulse of a restart clears park before any switch moves.
+xsettle_p settle gated_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; charges 290 fF in about a nanosecond
+xsettle_n settle gated_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, sets the park delay
+xsettle_c settle vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 290 fF, sets the park delay and holds against 60 fF of gate
+xpark_p park settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, limits crowbar on the slow ramp
+xpark_n park settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_n_p park_n park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum, equal edges
+xpark_n_n park_n park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Slow the switch gate edges
-* A gate that falls in about a nanosecond lets the channel charge drain into the well
-* instead of kicking the branch. Each drive is the complement of the one beside it.
-xslow_pna drive_na restore_b_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; about 1 ns into 65 fF
-xslow_nna drive_na restore_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half width, NMOS is stronger
-xslow_pnb drive_nb restore_a_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xslow_nnb drive_nb restore_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslow_ppa drive_pa transfer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xslow_npa drive_pa transfer_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslow_ppb drive_pb transfer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xslow_npb drive_pb transfer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Release the park switches with the latched enable
+* They close only after park has opened the switches, and open as soon as the enable is
+* latched, a whole low phase ahead of the first pulse, so that they never fight a switch gate.
+xrelease_pp release_top park_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
+xrelease_pe park_switch enable_latched release_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelease_ns park_switch park_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xrelease_ne park_switch enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelease_n_p park_switch_n park_switch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum, equal edges
+xrelease_n_n park_switch_n park_switch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
+
+* Order the switches by cross-coupled gates
+* Phase 0 closes restore a and transfer b, phase 1 transfer a and restore b. Each phase rises
+* only after the other has fallen through two delay inverters, and park holds phase 0 low.
+xphase0_pg phase0_top1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three in series, slow rise
+xphase0_pd phase0_top2 delay1 phase0_top1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xphase0_pp phase0 park phase0_top2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xphase0_ng phase0 gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, opens the transfer switch over about a nanosecond
+xphase0_nd phase0 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xphase0_np phase0 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, opens the transfer switch over about a nanosecond
+xphase1_pg phase1_top gated_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series, slow rise
+xphase1_pd phase1 delay0 phase1_top vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xphase1_ng phase1 gated_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, opens the transfer switch over about a nanosecond
+xphase1_nd phase1 delay0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Delay each phase three times
+* The first inverter drives a restore coupling capacitor and opens its switch over about 2 ns.
+* The long inverters after it start the branch ramps only once the switch edges have passed.
+xmiddle0_p middle0 phase0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, opens the restore switch over about 2 ns
+xmiddle0_n middle0 phase0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay0_p delay0 middle0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long, for delay
+xdelay0_n delay0 middle0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; half the PMOS width, NMOS is stronger
+xend0_p end0 delay0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; shorter, holds its node against the plate kick
+xend0_n end0 delay0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmiddle1_p middle1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, opens the restore switch over about 2 ns
+xmiddle1_n middle1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelay1_p delay1 middle1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long, for delay
+xdelay1_n delay1 middle1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xend1_p end1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xend1_n end1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Hold the ramp controls against plate kicks
+* A switch that closes at a deep well moves its held plate by about 0.4 V, and the hold PMOS
+* gate would carry a tenth of that below ground on the ramp control.
+xdelay0_c delay0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF against 2.5 fF of hold gate
+xdelay1_c delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* Ramp and hold the bottom plate of branch a
+* Weak devices ramp the plate over a few nanoseconds, so that a closed switch carries the branch
+* charge as a small current. Strong stacks hold the plate at its rail from the clock edge until
+* the next ramp starts, so that every switch edge lands on the whole flying capacitor and not on
+* the few femtofarads of a floating branch. Park selects the stack of a high plate a.
+xramp_na phase_a delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 45 fF over about 3 ns
+xramp_pa phase_a end0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches the NMOS ramp
+xhold_low_a1 phase_a gated_n hold_low_a1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, about 2 kohm through three
+xhold_low_a2 hold_low_a1 end0 hold_low_a2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_low_a3 hold_low_a2 park_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_high_a1 hold_high_a gated_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong, about 2 kohm through two
+xhold_high_a2 hold_high_a park_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_high_a3 phase_a delay1 hold_high_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Ramp and hold the bottom plate of branch b
+* Park selects the stack of a low plate b.
+xramp_nb phase_b delay0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 45 fF over about 3 ns
+xramp_pb phase_b end1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches the NMOS ramp
+xhold_low_b1 phase_b gated hold_low_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, about 2 kohm through two
+xhold_low_b2 phase_b park hold_low_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_low_b3 hold_low_b end1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_high_b1 hold_high_b1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong, about 2 kohm through three
+xhold_high_b2 hold_high_b2 delay0 hold_high_b1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_high_b3 phase_b park hold_high_b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Pump the branches
+* Bottom plates face the drivers, so the branch nodes carry only the top plate.
+xfly_a phase_a branch_a sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 ; 45 fF, 5 mV a cycle into 20 pF at -0.45 V
+xfly_b phase_b branch_b sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
 
 * Couple restore gates below ground
 * Each PMOS gate swings from 0 V to about -1.4 V through its own capacitor, and the
 * cross-coupled pair puts the idle gate back at 0 V.
-xcouple_pa drive_pa gate_pa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 13 fF of gate
-xcouple_pb drive_pb gate_pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xrestore_pa gate_pa gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
-xrestore_pb gate_pb gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw_gate_pa gate_pa vss 2f
-cw_gate_pb gate_pb vss 2f
+xcouple_pa middle0 gate_pa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 7 fF of gate
+xcouple_pb middle1 gate_pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrestore_pa gate_pa gate_pb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
+xrestore_pb gate_pb gate_pa vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Couple transfer gates above the well
 * Each NMOS gate swings from VBB to about VBB + 1.4 V, so it closes with the same drive at
 * any well voltage and opens fully down to the pump's floor.
-xcouple_na drive_na gate_na sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 13 fF of gate
-xcouple_nb drive_nb gate_nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcouple_na phase1 gate_na sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 11 fF of gate
+xcouple_nb phase0 gate_nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrestore_na gate_na gate_nb vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_nb gate_nb gate_na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw_gate_na gate_na vss 2f
-cw_gate_nb gate_nb vss 2f
-
-* Drive flying capacitors with slow edges
-* Long devices stretch each branch edge over most of a half period, so that the closed
-* switch carries the branch charge as a current of about 13 uA.
-xdrive_pa phase_a phase2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 57 fF over about 8 ns
-xdrive_na phase_a phase2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; three times longer to match the PMOS
-xdrive_pb phase_b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdrive_nb phase_b phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Pump the branches
-* Bottom plates face the drivers, so the branch nodes carry only the top plate.
-xfly_a phase_a branch_a sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 ; 57 fF, 6 mV a cycle into 20 pF at -0.45 V
-xfly_b phase_b branch_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-cw_branch_a branch_a vss 3f
-cw_branch_b branch_b vss 3f
-
-* Cancel switch gate kicks
-* Every switch edge kicks the floating branch the wrong way through its gate. The opposite
-* edge of a complementary control line, through a small capacitor, takes that charge back.
-xcancel_aa drive_pb branch_a sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 ; 3 fF, best of 2, 3 and 4.5 fF in the pump bench
-xcancel_ab drive_nb branch_a sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcancel_ba drive_pa branch_b sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcancel_bb drive_na branch_b sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * Restore branches to ground
-* The n-well sits on VSS, so a branch above ground would forward-bias the drain.
-xswitch_pa branch_a gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide for a small drop at the ramp current
-xswitch_pb branch_b gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The n-well sits on VSS, so a branch above ground would forward-bias the drain. A thin-oxide
+* PMOS conducts well with its gate at -1.4 V at ss and -40 C, where the thick one barely
+* does. No two of its terminals differ by more than the well depth, which the open-circuit
+* row keeps within 1.8 V.
+xswitch_pa branch_a gate_pa vss vss sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1.7 kohm at ss and -40 C
+xswitch_pb branch_b gate_pb vss vss sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Transfer branch charge from the well
 * The isolated p-well sits on VBB, the lowest node that stays, and the closed transfer switch
-* keeps the falling branch near it. Gate kicks at the switch edges still reach 0.2 V.
-xswitch_na branch_a gate_na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as wide as the restore switch
-xswitch_nb branch_b gate_nb vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* keeps the falling branch near it.
+xswitch_na branch_a gate_na vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 1.5 kohm at ss and -40 C
+xswitch_nb branch_b gate_nb vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Shift park command to VBB and VDD
-* The latch toggles at each start and stop and is static in between, so the parked nodes
-* follow the well however fast it moves.
-xshift_p park_gate park_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overpowers the latch NMOS
-xshift_pn park_gate_n park vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; thick, sees VDD - VBB
+xshift_p park_gate park_switch_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; overpowers the latch NMOS at ss and -40 C
+xshift_pn park_gate_n park_switch vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; thick, sees VDD - VBB
 xshift_n park_gate park_gate_n vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, long
 xshift_nn park_gate_n park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Hold the shifter outputs against gate kicks
+* Without these the park edge lifts park_gate_n 250 mV above VDD through the gate of the PMOS
+* beside it.
+xshift_c park_gate vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against about 2 fF of overlap
+xshift_cn park_gate_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
 * Park the stopped pump on the well
-* The pump stops with the clock low and all four switches open, branch_a on the well and
-* branch_b near ground. Weak switches then tie branch_a and both transfer gates to VBB, so
-* that no n+ node is left below a well that rises. Branch_b is left alone, because a branch_b
-* parked on the well takes a kick below it at the first pulse after the next start.
-xpark_a branch_a park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 100 kohm, follows 3 mV/ns
+* The pump stops after a falling clock edge with all four switches open, branch_b on the well
+* and branch_a at ground. Weak switches then tie branch_b and both transfer gates to VBB, so
+* that no n+ node is left below a well that rises.
+xpark_b branch_b park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 100 kohm, follows 3 mV/ns
 xpark_na gate_na park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpark_nb gate_nb park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Add wire loads
+cw_clock_n clock_n vss 1f ; estimated wire
+cw_arm_p arm_p vss 0.5f ; estimated wire
+cw_arm_n arm_n vss 0.5f ; estimated wire
+cw_armed_n armed_n vss 1f ; estimated wire
+cw_armed armed vss 1f ; estimated wire
+cw_write_p write_p vss 0.5f ; estimated wire
+cw_write_n write_n vss 0.5f ; estimated wire
+cw_enable_n enable_n vss 1f ; estimated wire
+cw_enable_latched enable_latched vss 1f ; estimated wire
+cw_gated_top gated_top vss 0.5f ; estimated wire
+cw_phase0_top1 phase0_top1 vss 0.5f ; estimated wire
+cw_phase0_top2 phase0_top2 vss 0.5f ; estimated wire
+cw_phase1_top phase1_top vss 0.5f ; estimated wire
+cw_gated gated vss 2f ; estimated wire to six gates
+cw_gated_n gated_n vss 2f ; estimated wire to six gates
+cw_settle settle vss 1f ; estimated wire
+cw_park park vss 2f ; estimated wire to five gates
+cw_park_n park_n vss 2f ; estimated wire to two gates
+cw_release_top release_top vss 0.5f ; estimated wire
+cw_park_switch park_switch vss 1f ; estimated wire
+cw_park_switch_n park_switch_n vss 1f ; estimated wire
+cw_phase0 phase0 vss 2f ; estimated wire
+cw_phase1 phase1 vss 2f ; estimated wire
+cw_middle0 middle0 vss 2f ; estimated wire
+cw_middle1 middle1 vss 2f ; estimated wire
+cw_delay0 delay0 vss 2f ; estimated wire
+cw_delay1 delay1 vss 2f ; estimated wire
+cw_end0 end0 vss 1f ; estimated wire
+cw_end1 end1 vss 1f ; estimated wire
+cw_hold_low_a1 hold_low_a1 vss 0.5f ; estimated wire
+cw_hold_low_a2 hold_low_a2 vss 0.5f ; estimated wire
+cw_hold_high_a hold_high_a vss 0.5f ; estimated wire
+cw_hold_low_b hold_low_b vss 0.5f ; estimated wire
+cw_hold_high_b1 hold_high_b1 vss 0.5f ; estimated wire
+cw_hold_high_b2 hold_high_b2 vss 0.5f ; estimated wire
+cw_phase_a phase_a vss 2f ; estimated wire
+cw_phase_b phase_b vss 2f ; estimated wire
+cw_branch_a branch_a vss 3f ; estimated wire
+cw_branch_b branch_b vss 3f ; estimated wire
+cw_gate_pa gate_pa vss 2f ; estimated wire
+cw_gate_pb gate_pb vss 2f ; estimated wire
+cw_gate_na gate_na vss 2f ; estimated wire
+cw_gate_nb gate_nb vss 2f ; estimated wire
 cw_park_gate park_gate vss 2f ; estimated wire to three park gates
 cw_park_gate_n park_gate_n vss 1f ; estimated wire
 

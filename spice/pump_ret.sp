@@ -2,65 +2,110 @@
 
 .subckt pump_ret clk en clamp vbb vdd vss
 
-* Gate the clock and tap it once
-xenable_n en vss vss vdd vdd enable_n sky130_fd_sc_hd__inv_1
-xgate clk en vss vss vdd vdd phase0 sky130_fd_sc_hd__and2_1
-xdelay1a phase0 vss vss vdd vdd phase0d sky130_fd_sc_hd__dlygate4sd3_1
-xdelay1b phase0d vss vss vdd vdd phase1 sky130_fd_sc_hd__dlygate4sd3_1
+* Invert the clock
+xclock_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives 12 fF of drive b gates in about 0.3 ns
+xclock_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_clock_n clock_n vss 1f ; estimated wire
 
-* Order the switches of both branches
-* Branch a shares with the well while the clock is low and branch b while it is high. A
-* transfer switch and the restore switch of the same branch never overlap.
-xrestore_a_n phase0 phase1 vss vss vdd vdd restore_a_n sky130_fd_sc_hd__nand2_1
-xtransfer_b restore_a_n vss vss vdd vdd transfer_b sky130_fd_sc_hd__inv_1
-xtransfer_a phase0 phase1 enable_n vss vss vdd vdd transfer_a sky130_fd_sc_hd__nor3_1
-xrestore_b_n transfer_a vss vss vdd vdd restore_b_n sky130_fd_sc_hd__inv_1
+* Soften the EN edge
+* The controller's fast EN edge kicks both drives through the gates of the stacks, and the
+* coupled restore gates with them, above ground. About 3.5 ns of RC takes most of it.
+xenable_filter en enable vss sky130_fd_pr__res_high_po w=0.35 l=150 ; about 140 kohm into 25 fF of gates
 
-* Slow the switch gate edges
-* The restore gate of one branch and the transfer gate of the other share a drive.
-xslow_ppa drive_pa transfer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives two small gate capacitors
-xslow_npa drive_pa transfer_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslow_ppb drive_pb transfer_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslow_npb drive_pb transfer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Gate the clock into both drives
+* A drive is low while its phase of the clock is high, EN is high and the other drive has been
+* high for one delay. EN low holds both drives high, so every switch is open while the pump is
+* stopped and no node holds a state. Drive a closes restore switch a and transfer switch b,
+* drive b closes restore switch b and transfer switch a. The EN PMOS holds a stopped drive
+* against the edges of a clock that runs on for the negative pump.
+xdrive_a1 drive_pa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; rises in about 1.3 ns into 110 fF
+xdrive_a2 drive_pa enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xdrive_a3 drive_pa late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xdrive_a4 drive_pa late_b stack_a1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; three high, falls as fast
+xdrive_a5 stack_a1 enable stack_a2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdrive_a6 stack_a2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+cw_drive_pa drive_pa vss 3f ; estimated wire
+
+xdrive_b1 drive_pb clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; as drive a
+xdrive_b2 drive_pb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xdrive_b3 drive_pb late_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xdrive_b4 drive_pb late_a stack_b1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdrive_b5 stack_b1 enable stack_b2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdrive_b6 stack_b2 clock_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+cw_drive_pb drive_pb vss 3f ; estimated wire
+
+* Delay each drive into the other
+* The first inverter also drives the n-well of its own branch's transfer switch, so it is
+* short and holds that n-well against the gate's kicks. The long PMOS of the second adds to
+* the gap, so that a restore and a transfer switch of one branch never conduct at once, and
+* its short NMOS blocks the other drive at once.
+xwell_pa nwell_a drive_pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; raises the n-well within 0.3 ns
+xwell_na nwell_a drive_pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds it within mV of ground
+cw_nwell_a nwell_a vss 3f ; estimated wire and the n-well of transfer switch a
+xlate_pa late_a nwell_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, adds about 0.4 ns to the gap
+xlate_na late_a nwell_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_late_a late_a vss 1f ; estimated wire
+
+xwell_pb nwell_b drive_pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as for drive a
+xwell_nb nwell_b drive_pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_nwell_b nwell_b vss 3f ; estimated wire and the n-well of transfer switch b
+xlate_pb late_b nwell_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlate_nb late_b nwell_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_late_b late_b vss 1f ; estimated wire
 
 * Couple restore gates below ground
-xcouple_pa drive_pa gate_pa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF against 5 fF of gate
-xcouple_pb drive_pb gate_pb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcouple_pa drive_pa gate_pa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 8 fF of gate, for drive at ss_cold
+xcouple_pb drive_pb gate_pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrestore_pa gate_pa gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_pb gate_pb gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw_gate_pa gate_pa vss 1f
-cw_gate_pb gate_pb vss 1f
+cw_gate_pa gate_pa vss 1f ; estimated wire
+cw_gate_pb gate_pb vss 1f ; estimated wire
 
 * Couple transfer gates below the well
-* The transfer switches are PMOS with their n-well on VSS. Their channel charge leaves
-* the well slightly more negative each cycle, where an NMOS switch would push it above
-* ground near zero bias. Each gate rests at VBB and falls about 1.45 V below it.
+* Each gate rests at VBB and falls about 1.45 V below it. The PMOS channel charge leaves the
+* well slightly more negative each cycle, where an NMOS switch would lift it above ground.
 xcouple_ta drive_pb gate_ta sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against 6 fF of gate, for full drive at -1 V
 xcouple_tb drive_pa gate_tb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrestore_ta gate_ta gate_tb vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_tb gate_tb gate_ta vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw_gate_ta gate_ta vss 1f
-cw_gate_tb gate_tb vss 1f
+cw_gate_ta gate_ta vss 1f ; estimated wire
+cw_gate_tb gate_tb vss 1f ; estimated wire
 
 * Share branch capacitors with the well
-* Each branch takes C x VBB from the well once a cycle, 2 x 128 fF into 20 pF or 1.3% of
+* Each branch takes C x VBB from the well once a cycle, 2 x 131 fF into 20 pF or 1.3% of
 * VBB a cycle, and can never carry the well above ground.
-xshare_a share_a vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF
-xshare_b share_b vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-cw_share_a share_a vss 2f
-cw_share_b share_b vss 2f
-xswitch_pa share_a gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 ns into 128 fF
-xswitch_pb share_b gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswitch_ta share_a gate_ta vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small, for little channel charge
-xswitch_tb share_b gate_tb vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshare_a share_a vss sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 ; 131 fF, centres the step between the capacitor corners
+xshare_b share_b vss sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1
+cw_share_a share_a vss 2f ; estimated wire
+cw_share_b share_b vss 2f ; estimated wire
+xswitch_pa share_a gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; restores to within 20 mV at ss_cold
+xswitch_pb share_b gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Raise each transfer n-well while its branch restores
+* An idle transfer gate rests at VBB while its share node sits restored at 0 V, so at deep
+* bias an n-well on VSS would leave the idle switch near threshold and let ground flow into
+* the well for the whole restore. Each transfer PMOS therefore sits in its own n-well on the
+* complement of its restore drive, at VDD while its branch restores, which adds about
+* 0.45 V of threshold, and back at VSS before it shares. No p+ terminal is ever
+* above its n-well, and the stopped pump rests with both n-wells at VSS.
+xswitch_ta share_a gate_ta vbb nwell_a sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 ns into 128 fF at -1 V
+xswitch_tb share_b gate_tb vbb nwell_b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Shift clamp command to VBB and VDD
 * The latch toggles once a calibration and holds the clamp gate at VBB while open.
-xclamp_n clamp vss vss vdd vdd clamp_n sky130_fd_sc_hd__inv_1
+xclamp_p clamp_n clamp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives one shifter gate
+xclamp_n clamp_n clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_clamp_n clamp_n vss 1f ; estimated wire
 xshift_p clamp_gate clamp_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overpowers the latch NMOS
 xshift_pn clamp_gate_n clamp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; thick, sees VDD - VBB
 xshift_n clamp_gate clamp_gate_n vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, long
 xshift_nn clamp_gate_n clamp_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Hold the shifter outputs against gate kicks
+* Without these the opening clamp lifts clamp_gate about 390 mV above VDD through the gate of
+* the PMOS beside it, before the weak NMOS pulls it down.
+xshift_c clamp_gate vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against about 2 fF of overlap
+xshift_nc clamp_gate_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Short the well to ground
 xclamp vss clamp_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; -1.0 V within 10 mV in about 190 ns
