@@ -281,9 +281,11 @@ let overlap_111_fc = max(through_a_end - through_a_start, through_b_end - throug
 echo "overlap_111_fc = $&overlap_111_fc"
 
 * Pump at -0.45 V with the real clock at rate 001
+* The run holds five rises after 300 ns with the clock at 10 MHz, as at the crossing
+* ff_hot_rc_high_low_supply, below its 13 MHz floor.
 echo "pump_neg: steady pumping at -0.45 V, real clock at rate 001"
 alter @vfast[pwl] = [ 0 0 1u 0 ]
-tran 50p 700n 0 100p
+tran 50p 820n 0 100p
 let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
 let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
 let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))
@@ -297,7 +299,7 @@ let well_high = v(vbb) - v(vdd_block)
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
 let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
 let forward = max(forward_well, forward_other)
-meas tran fwd_steady_slow max forward from=300n to=700n
+meas tran fwd_steady_slow max forward from=300n to=820n
 let fwd_steady_001_mv = fwd_steady_slow*1e3
 echo "fwd_steady_001_mv = $&fwd_steady_001_mv"
 let fwd_steady_mv = max(fwd_steady_111_mv, fwd_steady_001_mv)

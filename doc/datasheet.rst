@@ -153,6 +153,18 @@ are kept. After 256 REF periods of hold the ring runs for 2 clearing periods and
 window, so a refresh starts every 276 REF periods (13.8 us). When EN rises again, the ring
 runs its 2 clearing periods and tracking resumes without a new PCODE. The pump of a refresh
 window and of the first window after resume is chosen from the last count before the hold.
+In hold the well drifts toward ground by the leakage of the logic region, the ring and the
+pumps. How far it moves in 10 us also depends on the phase at which the pumps stop, because a
+pump that stops finishes its last whole pulse. The pumps alone at ff_hot (make hold-phase, run
+on 2026-12-23), stopped at six phases of the rate-001 clock from -0.45 V, moved the well by
+7.9 to 11.1 mV in 10 us, a spread of 3.2 mV. One or two last pulses take it about 5 to 8 mV
+down within 0.2 us of the stop, and it then rises at about 1.4 mV/us, which is 29 nA into 20 pF, of which
+the bench's load draws 10 nA. With the pumps before their rebuild the same run gave 3.7 to
+6.8 mV over five phases and a rise of about 0.7 mV/us. An operating-point run at ff and 85 C
+puts 4.9 nA of the difference in the thin-oxide restore switch of the branch that parks on the
+well, which passes 0.002 nA as the thick switch that it replaced. The rest is not traced to a
+node.
+
 Only RST_N starts a new PCODE measurement. Released with EN already high, it gives PCODE about
 26.5 REF periods later, because the reset synchroniser comes before the enable's (counted
 from the controller's registers).
@@ -423,19 +435,26 @@ doc/plot_rate.py from those two runs. `make model-plots` makes both runs and bot
 Pumps and pump clock
 --------------------
 
-The pump clock is a current-starved ring running at twice the output rate into a kit toggle
-flop, so each output phase is one whole ring period and the duty cycle is 50%. When the rate
-goes to 000 it finishes its high phase and stops low. Its power at rate 111 is 55.1 uW at
-ff_hot, where it runs at 58 MHz, over the project's 50 uW row (pump_clk bench, CI run).
+The pump clock is a current-starved ring running at twice the output rate into a hand-built
+single-phase divider, so each output phase is one whole ring period and the duty cycle is
+50%. A static latch keeps the ring running until the falling output edge after the rate goes
+to 000, so the clock always stops low and never cuts a pulse. A slow clear node then holds
+the divider and the latch at rest. The clock has 64 MOSFETs and no kit cell.
 
 The negative pump is a one-stage Dickson with two anti-phase branches and charge-transfer
-switches. Its NMOS sit in a p-well on VBB and its PMOS in an n-well on VSS. While stopped it
-parks its n+ nodes on VBB. Its open-circuit level is -1.33, -1.30 and -1.36 V at tt, ss_cold
-and ff_hot (pump_neg bench, CI run), which keeps the ring inside its model's body-bias range.
+switches. Its transfer NMOS sit in a p-well on VBB with their gates coupled up from VBB, and
+its restore switches are thin-oxide PMOS in an n-well on VSS with their gates coupled below
+ground, which conduct well at ss and -40 C. Weak long devices ramp each flying capacitor's
+bottom plate, and strong stacks hold that plate at its rail while a switch edge passes, so a
+gate kick lands on the whole flying capacitor. Two latches pass only whole clock pulses, and
+about 100 ns after its last pulse the pump parks with every switch open and its n+ nodes tied
+to VBB. It has 89 MOSFETs and no kit cell.
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
-can't lift the well above ground. It also holds the zero clamp, which pulls the well from
--1.0 V to within 10 mV of ground in 183 to 192 ns (pump_ret bench, CI run).
+can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
+driven to VDD while its branch restores, so the idle switch stays off at every well level and
+each rate moves the well by the same share of its level. The return pump also holds the zero
+clamp. It has 37 MOSFETs and no kit cell.
 
 Controller
 ----------

@@ -8,7 +8,8 @@ pumps as built, with short runs of the pumps alone and the real pump clock,
 found three more (T1 to T3). The runs at the crossings of the specification's
 ranges added C1 and C2, drawing the ring added L1, and the loop model added
 M1. The review of the plan beyond the specification added N4, the run-time
-budget. Each row names
+budget, and the review of the pump rebuild and the two-core budget added V1,
+V2 and P1 to P5. Each row names
 the run or test that covers the case, and says whether that run exists yet.
 The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
 
@@ -256,3 +257,69 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        for the specification's macro. The budget is not met yet and is
        listed as lock_run_time. The n-well macro is not built, so its
        minutes don't exist yet.
+   * - V1
+     - CI held to two cores ran past its two-hour limit, 145.7 minutes
+       for a clean clone that took 40.4 minutes on eight cores.
+     - CI past its limit on two cores
+     - The pumps and the pump clock rebuilt from hand-written devices, 190
+       MOSFETs in place of 323, which took the lock at tt from 21.1 to
+       11.3 minutes. The budget is not met yet and stays listed as
+       lock_run_time.
+     - doc/run_times.rst, from the clean-clone CI run of the rebuild. The
+       run held to two cores was not made, so its time is an estimate from
+       the ngspice minutes of that run.
+   * - V2
+     - Halving the largest step moved the hold droop by more than the fixed
+       digit that levers had been judged by.
+     - wrong rule for levers
+     - A lever is judged against the move that halving the reference's
+       step makes, figure by figure.
+     - Hold runs at ff_hot at 100 and 50 ps and with the paced lever, and
+       the pump bench's restart run at tt likewise, all on 2026-12-23
+       (doc/run_times.rst). Both levers moved their figures further than
+       the halved step and were dropped.
+   * - P1
+     - A cross-coupled bulk-switching pair leaves its well floating against
+       kicks smaller than a threshold, and an n-well pulled below the
+       substrate is a new forward-biased junction.
+     - the suggested cure adds a junction
+     - No bulk-switching pair. The return pump's transfer switches sit in
+       n-wells of their own, driven from the ordered phases by inverters
+       between VDD and VSS, and the negative pump switches no well.
+     - pump_ret bench fwd_mv, which watches both switched n-wells against
+       the substrate and their p+ terminals against the n-wells, and the
+       lock and recover benches, which watch the same nodes. In CI.
+   * - P2
+     - A restore and a transfer switch that overlap join ground to the well
+       while every junction stays within its rails.
+     - the order can fail while every row passes
+     - The overlap is measured as charge per cycle from VSS into VBB
+       through both switches of a branch at once.
+     - Rows pump_neg_overlap and pump_ret_overlap, under 5% of the step's
+       charge, at every corner and crossing. In CI.
+   * - P3
+     - Kit flip-flops and dynamic hand-built state nodes left runt pulses
+       and idle edges after a long stop.
+     - runt first pulse
+     - No kit cell orders the pumps or divides the pump clock. Every
+       hand-built state node is static or held by a keeper, and is reset by
+       a level held while its block is stopped.
+     - pump_neg bench restart after 13 us stopped, with its state nodes
+       printed, rows pump_neg_junctions_restart and pump_neg_restart_pulse
+       at every corner and crossing. The restart's junction figure misses at
+       ff_hot and is listed.
+   * - P4
+     - A larger step in hold included the stop itself and once passed
+       pulses through a stopped clock gate.
+     - a lever that changes what the row measures
+     - A larger step only once the pumps are parked and the divider is
+       cleared, judged on runs that agree up to that point.
+     - Hold runs at ff_hot of 2026-12-23. The paced step moved the droop
+       and the well at EN fall further than halving the step, so the hold
+       bench keeps the 100 ps largest step.
+   * - P5
+     - 150 ngspice-minutes on two cores leave no room for a slower host.
+     - CI misses on a slower host
+     - Budget of 75 minutes on two cores and 120 ngspice-minutes.
+     - The ngspice minutes of the clean-clone CI run in doc/run_times.rst.
+       Not met, and listed as lock_run_time.

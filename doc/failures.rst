@@ -286,6 +286,63 @@ Branch_b at ss_cold in steady pumping
    435 mV at ss_cold, so the 2.9 fF capacitors stay. The stop and the -1.0 V
    runs (fwd_stop_mv, fwd_deep_mv) meet the same edge. The rows stay listed.
 
+Rebuild of the negative pump on a changed structure
+   The three attempts above kept one structure. The rebuild changed it where
+   a cause was structural, and replaced the 124 MOSFETs of kit cells that
+   ordered the switches by hand-written latches and gates, 89 MOSFETs in
+   all. Each flying capacitor (45 fF) is ramped by weak long devices, and
+   strong stacks hold its bottom plate at its rail from each clock edge
+   until the next ramp starts, so a switch edge lands on the whole flying
+   capacitor and not on about 15 fF of floating branch. The restore switch
+   is a thin-oxide pfet_01v8 of W = 4 um, which conducts 7.3 uA/um with its
+   gate at -1.4 V at ss and -40 C against 1.5 uA/um for the thick device
+   (a DC run of 2026-12-23). None of its terminals differ by more than the
+   well depth, which the open-circuit row keeps above -1.8 V, so the rule of
+   thick oxide above 1.8 V holds. Two latches with weak keepers pass only
+   whole clock pulses, a cross-coupled NOR pair with delay inverters sets
+   the gaps, and a slow settle node parks the pump about 100 ns after its
+   last pulse. The pump bench of 2026-12-23 with the pump clock before its
+   rebuild then gave 85, 76 and 92 mV in steady pumping, 85, 77 and 92 mV at
+   the stop, 84, 74 and 92 mV at -1.0 V and 76, 68 and 28 mV parked, at tt,
+   ss_cold and ff_hot, all under 100 mV.
+
+   These attempts failed on the way, each in a run of the pump bench at tt
+   or ss_cold on 2026-12-23.
+
+   1. The start of transfer switch a waited for the park switches to open,
+      through the level shifter, which takes about 7 ns at VBB = 0. The first
+      pulse was cut and branch_a went 474 mV below VBB. Fix: the latched
+      enable releases the park switches, and a second latch delays the first
+      pulse by a low phase.
+   2. A pump of 62 MOSFETs rested in phase 0 with its switches live and no
+      park. The coupled gates have no DC level, so the first pulse after
+      power-up put gate_pa at +842 mV and gate_nb 793 mV below VBB. Fix: the
+      stopped pump rests with every switch open.
+   3. Park switches keyed from the settle node closed before the switches
+      opened, and gate_nb went 634 mV below VBB. Fix: they are keyed from
+      park_n.
+   4. The park edge lifted park_gate_n 252 mV above VDD through the gate
+      overlap of the shifter PMOS. Fix: 32 fF MIMs on both shifter outputs
+      and a slow closing edge.
+   5. The shifter fought the latch at ss_cold and -1.0 V, and gate_na went
+      830 mV below VBB. Fix: shifter PMOS of W = 4 um, released from the
+      latched enable.
+   6. A wider NMOS in the second delay inverter raised its undershoot to
+      115 mV. Fix: 8 fF MIMs on both ramp controls.
+   7. A shifter PMOS of W = 1 um with a longer NMOS slowed the release at
+      VBB = 0, and gate_na went 172 mV below VBB. Reverted.
+   8. Ramps over about 5 ns were not complete at the next edge, and the snap
+      kicked the branches. Fix: shorter delay stages and faster ramps.
+
+   Two figures still miss. In the open-circuit run on a 1 pF well, branch_a,
+   parked at ground, dumps about 45 fC into the well at its first transfer,
+   so VBB jumps about 45 mV and the n+ nodes parked on the well are left up
+   to 162.7 mV below it at tt (fwd_mv). On the 20 pF well of the
+   specification the same charge moves VBB by about 2 mV. After 13 us
+   stopped, the restart gave 96.4 mV at tt and 119.1 mV at ff_hot
+   (fwd_resume_mv); the node behind the ff_hot figure is not traced yet.
+   Both rows stay listed.
+
 Return pump
 -----------
 
@@ -328,8 +385,72 @@ Deep step of the return pump at slow, cold, low capacitance
 
    Each attempt traded the row that keeps the well below ground against the
    deep step, so the committed sizes stay. The case is a row of
-   signoff/crossings.toml and stays listed with its figure. A cancel
-   capacitor on the share node, as in the negative pump, is the next step.
+   signoff/crossings.toml. The rebuilt return pump below meets it, with
+   restore switches of W = 3 um whose gates are coupled through 50 fF: 1.125%
+   at ss_cold_rc_low (pump_ret bench, 2026-12-23).
+
+Rebuild of the return pump
+   The ordering logic of kit gates and delay cells (40 MOSFETs) gave way to
+   two cross-coupled three-input NAND drives with delay inverters, 37
+   MOSFETs in the whole block. EN low holds both drives high, so the stopped
+   pump holds no state. Each transfer PMOS sits in an n-well of its own,
+   driven to VDD while its branch restores and to VSS before it shares, so
+   the idle switch is off at every well level. At ff_hot and -1.0 V the step
+   is now 1.217% at rate 001 and 1.187% at rate 111 (pump_ret bench,
+   2026-12-23), where it was 2.05% and 1.26%. Every step at rates 001, 011
+   and 111, at -0.05 and -1.0 V, lies between 1.017 and 1.582% at the three
+   corners and the five crossings in the same runs, which used the pump
+   clock before its rebuild. These attempts failed on the way.
+
+   1. The transfer n-well on the other branch's drive sat at VDD while the
+      pump was stopped. Right after EN rose the share nodes sat at +207 mV
+      (tt). Fix: the n-well follows the complement of its own restore drive,
+      so it rests at VSS.
+   2. A slow inverter (L = 4 um NMOS and 18 fF) that set the gap also drove
+      the n-well. Its gate coupled the n-well 264 mV below ground, and the
+      gap left 5 of 10 ns to share, 0.950% deep at ss_cold_rc_low. Fix: a
+      short inverter drives the n-well and an L = 1 um PMOS sets the gap.
+   3. A small EN PMOS (W = 0.42 um) held the stopped drive too weakly against
+      the running clock, 103 mV before EN at ff_hot. Fix: W = 1.26 um, with
+      EN through a resistor.
+   4. With EN at the bottom of the NMOS stack the drive fell 150 mV below
+      ground at the clock's falling edge (ff_hot). Fix: the clock NMOS sits
+      at the bottom.
+   5. A 20 kohm EN filter still let the EN edge lift gate_pa 162 mV above
+      ground at fs. Fix: 140 kohm of res_high_po.
+   6. A fast clock inverter (L = 0.15 um) took drive_pb 109 mV below ground
+      at the first clock rise (ff_hot). Fix: L = 0.5 um.
+   7. The overlap figure first read 0 at every corner, because the kit's
+      drain current is a magnitude in both directions. Fix: the current's
+      direction is taken from the terminal voltages.
+   8. The first bench took 3 min 46 s at tt. Fix: shorter runs, no real-clock
+      run at -0.45 V, and a 200 ps largest step in the 4 us run, where the
+      pump and its clock run throughout.
+
+Kick of the clamp's level shifter
+   The first whole-circuit lock with the rebuilt pumps watched the clamp
+   shifter's outputs against VDD too, and found clamp_gate 391 mV above VDD
+   at 1.37 us, as the clamp opened after calibration (lock bench at tt,
+   2026-12-23). Cause: clamp_n rises fast, and the overlap of the shifter
+   PMOS kicks clamp_gate up before the weak NMOS pulls it down. The pump
+   bench did not see it, because it watched from 100 ns on and the clamp
+   opened at 30 ns. Fix: 32 fF MIMs on both shifter outputs, as in the
+   negative pump. The pump bench's clamp run now watches the shifter as the
+   clamp opens and closes (fwd_clamp_mv). That gave 84.4 mV at tt and
+   109.5 mV at ff_hot (CI run of commit 76ddb46), so the MIMs were raised to
+   70 fF, which gave 39.6 mV at tt and 51.0 mV at ff_hot with the clamp
+   still at 190 to 195 ns (pump_ret bench, 2026-12-23).
+
+Start of the return pump against a running clock
+   With the rebuilt pump clock the return pump bench gave 110.4 mV at tt
+   (fwd_mv), where it had given 74 mV with the pump clock before its
+   rebuild. gate_pb and gate_ta rise 110 and 107 mV above ground 2 ns after
+   EN rises at rate 111, while the clock already runs (a probe run of the
+   bench's rate-111 start at tt, 2026-12-23). EN lands in a phase that cuts
+   the first drive pulse short. Not mended, and pump_ret_junctions is
+   listed. In the macro the controller raises the rate code and the enable
+   on one edge, so the pump clock starts with the enable. A latched enable
+   that passes only whole pulses, as in the negative pump, is the next step.
 
 Benches
 -------
@@ -369,6 +490,36 @@ Whole-circuit runs too slow for CI (three attempts)
    gives the times, and signoff/pending keeps lock_run_time with what is
    still over.
 
+Paced time steps in the hold and pump benches
+   The review asked for a larger time step in hold only once the pumps are
+   parked and the pump clock's divider cleared. ngspice can't change the
+   largest step during a run, so the hold bench was given a largest step of
+   1 ns and a pacing node outside the circuit, a 2.5 GHz current into an
+   isolated capacitor, that kept every step under 100 ps until 1 us after EN
+   fell, together with bypass of quiet devices. Three hold runs at ff_hot on
+   2026-12-23 with the rebuilt pumps compared it with the reference (largest
+   step 100 ps) and with the halved step (50 ps). The droop was 7.631,
+   7.571 and 7.285 mV and the well at EN fall -0.4338, -0.4336 and
+   -0.4269 V for the reference, the halved step and the lever. The lever
+   moved both figures several times further than halving the step did, and
+   it ran longer (15.7 minutes against 12.8), so it was dropped. The same
+   pacing in the pump bench's 13 us restart run gave 137.9 mV for the
+   restart's junction figure at tt against 96.4 mV at 100 ps and 100.4 mV
+   at 50 ps, and a settled pulse of 10.6 ns against 8.5 ns, so it was
+   dropped too. A grown step changes how the stopped pump and its clock
+   settle, not only the numerics.
+
+Whole-circuit runs after the rebuild of the pumps
+   The rebuilt pumps and pump clock hold 190 MOSFETs in place of 323. In
+   1.5 us pieces of the lock deck at tt on 2026-12-23 the macro before the
+   rebuild took 155 s, and 52 s with the pumps and the pump clock left out.
+   Both made about 23,900 time steps, and halving the largest step gave 38%
+   more steps for 6% more time, so the cost follows the devices evaluated,
+   not the step. The whole lock at tt then took 11.3 minutes on the rebuilt
+   pumps against 21.1 minutes before, on the same machine with up to four
+   other runs beside it. Raising the largest step to 200 ps saved 5% of the
+   steps and no time, so it was not kept.
+
 A controller bench loop too weak near its floor
    The first run of the stop_short case of the controller bench raised LIMIT
    where the well stops 1 count short of the target, which must lock. Cause:
@@ -394,6 +545,14 @@ Run-time table read logs that signoff does not write
    fault. Its test had been written to the same wrong names. Fix: the script
    reads command.log for a command bench and run.log for a fault, and the
    test builds both.
+
+Pump bench too short for a slow pump clock
+   At the crossing ff_hot_rc_high_low_supply the pump clock runs rate 001 at
+   9.96 MHz, and the negative pump bench's steady run at that rate found no
+   fifth clock rise within its 700 ns, so every row of that bench gave no
+   value there (CI run of commit 76ddb46). Fix: the run lasts 820 ns, which
+   holds five rises after 300 ns at 10 MHz. The bench then gave its figures
+   at that crossing (pump_neg bench, 2026-12-23).
 
 Start-up bench too short for a slow pump clock
    At the crossing ff_hot_rc_high_low_supply the pump clock ran at 10.6 MHz,
@@ -485,8 +644,9 @@ Return pump faster at rate 001 at ff_hot
    about 4 uA, through each phase. The likely cause is the idle transfer PMOS, whose gate
    rests at VBB while its restored share node sits near 0 V, so it conducts
    from ground into the well through the closed restore switch. Not traced
-   further. The pump_ret rows are judged at 50 MHz and are met, and the model
-   uses each rate's own step.
+   further at the time. The rebuilt return pump raises each transfer
+   switch's n-well while its branch restores, and gives 1.217% at rate 001
+   and 1.187% at rate 111 there (see "Rebuild of the return pump").
 
 Pump kicks not in the model
    The negative pump kicks the well up by about 2 mV as it starts and as it

@@ -55,19 +55,56 @@ CI's two-hour limit.
 Where the time goes
 -------------------
 
-Pieces of 0.45 us of the lock deck at tt, run on 2026-12-23 with one block left out at a
-time, took 44 s with the whole macro and 14 s with the ring, its buffer and the controller
-alone. Without the negative pump a piece took 29 s, without the pump clock 32 to 36 s and
-without the return pump 36 to 40 s. The pumps and the pump clock take about two thirds of a
-run although they switch only inside a gate. Their kit cells (the delay cells, clock gates,
-flip-flops and gates that order the switches) hold 219 of the macro's 458 MOSFETs.
+Pieces of 1.5 us of the lock deck at tt, run on 2026-12-23 before the rebuild of the pumps,
+took 155 s with the whole macro and 52 s with the pumps and the pump clock left out. Both made
+about 23,900 time steps, so the cost follows the devices that are evaluated at each step, and
+the pumps and the pump clock took two thirds of it although they switch only inside a gate.
+Their kit cells (the delay cells, clock gates, flip-flops and gates that ordered the switches
+and divided the clock) held 232 of their 323 MOSFETs. The rebuild replaced every one of them by
+hand-written devices.
+
+.. list-table:: MOSFETs of each block before and after the rebuild
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - Of them in kit cells
+     - After
+     - Of them in kit cells
+   * - negative pump
+     - 153
+     - 124
+     - 89
+     - 0
+   * - pump clock
+     - 113
+     - 68
+     - 64
+     - 0
+   * - return pump
+     - 57
+     - 40
+     - 37
+     - 0
+   * - the three together
+     - 323
+     - 232
+     - 190
+     - 0
+
+The lock at tt took 21.1 minutes before the rebuild and 11.3 minutes after it, both runs of
+`signoff sim` on 2026-12-23 on the same machine of eight cores with up to four other runs
+beside them.
 
 Levers
 ------
 
-A lever may move a figure of a row by no more than its quantisation, one count, one tenth of
-a millivolt or one tenth of a percent. The figures before come from the CI run of commit
-873bef6, the figures after from runs of 2026-12-23 named in each row.
+A lever stays only where every figure that it moves stays within the move that halving the
+reference's largest step makes, and no figure nears its limit. The levers of the first table
+were judged by an earlier rule, a move of no more than one count, one tenth of a millivolt or
+one tenth of a percent, against the CI run of commit 873bef6, with the figures after from
+runs of 2026-12-23 named in each row. The second table holds the levers tried on the rebuilt
+pumps, each beside the halved-step reference, all runs of `signoff sim` on 2026-12-23.
 
 .. list-table:: Levers tried
    :header-rows: 1
@@ -110,8 +147,40 @@ without bypass, with a largest step of 100 and of 99 ps, gave junction peaks of 
 199.86 mV. The highest VBB of the same two runs differed by 2.4 mV, so that figure is only
 as good as its time step, and the recover bench keeps its stop time.
 
-The levers left are fewer devices in the pumps' ordering logic, the planned rework of the
-negative pump, and fewer whole-circuit runs started at once.
+.. list-table:: Levers tried on the rebuilt pumps
+   :header-rows: 1
+
+   * - Lever
+     - Figure
+     - Reference, 100 ps
+     - Halved step, 50 ps
+     - Lever
+     - Kept
+   * - hold bench at ff_hot: largest step 1 ns, a pacing node that keeps steps under 100 ps
+       until 1 us after EN falls, and bypass of quiet devices
+     - droop; well at EN fall; run time
+     - 7.631 mV; -0.43382 V; 12.8 min
+     - 7.571 mV; -0.43360 V; 14.5 min
+     - 7.285 mV; -0.42687 V; 15.7 min
+     - no
+   * - pump_neg bench at tt: the restart run's step may grow to 1 ns while the pump is parked
+       and the clock stopped
+     - restart junction; first pulse; settled pulse
+     - 96.35 mV; 11.91 ns; 8.50 ns
+     - 100.41 mV; 11.88 ns; 8.50 ns
+     - 137.89 mV; 15.57 ns; 10.57 ns
+     - no
+   * - lock deck at tt, 1.5 us piece: largest step 200 ps
+     - time steps; run time
+     - 23,927; 158 s
+     - 32,969; 167 s
+     - 22,785; 161 s
+     - no
+
+Halving the step moved the hold droop at ff_hot by 0.06 mV, far less than the 0.6 mV that the
+review found on the pumps before the rebuild, so the droop of the rebuilt pumps is good to
+about a tenth of a millivolt. The levers left are fewer devices still in the negative pump, the
+largest block at 89 MOSFETs, and fewer whole-circuit runs started at once.
 
 Runs of the sign-off
 --------------------

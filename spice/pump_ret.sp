@@ -104,8 +104,8 @@ xshift_nn clamp_gate_n clamp_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=
 * Hold the shifter outputs against gate kicks
 * Without these the opening clamp lifts clamp_gate about 390 mV above VDD through the gate of
 * the PMOS beside it, before the weak NMOS pulls it down.
-xshift_c clamp_gate vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against about 2 fF of overlap
-xshift_nc clamp_gate_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xshift_c clamp_gate vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 70 fF against about 2 fF of overlap, 32 fF left 110 mV at ff_hot
+xshift_nc clamp_gate_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Short the well to ground
 xclamp vss clamp_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; -1.0 V within 10 mV in about 190 ns

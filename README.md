@@ -37,9 +37,9 @@ SystemVerilog, which runs inside ngspice through d_cosim and Icarus Verilog.
 |---|---|---|
 | replica ring | spice/ring.sp, layout/ring.py | 13 stacked-NMOS NAND stages in the p-well on VBB, drawn and extracted |
 | ring buffer | spice/ring_buf.sp | two inverters that restore the ring edge for the counter |
-| pump clock | spice/pump_clk.sp | current-starved ring divided by two, at 15, 33 and 50 MHz with a 50% duty cycle |
-| negative pump | spice/pump_neg.sp | one-stage Dickson with charge-transfer switches |
-| return pump | spice/pump_ret.sp | switched capacitor toward ground and the zero clamp |
+| pump clock | spice/pump_clk.sp | current-starved ring divided by two in a hand-built flop, at 15, 33 and 50 MHz with a 50% duty cycle |
+| negative pump | spice/pump_neg.sp | one-stage Dickson with charge-transfer switches and held flying plates |
+| return pump | spice/pump_ret.sp | switched capacitor toward ground through switches in n-wells of their own, and the zero clamp |
 | well junction | spice/well_junction.sp | the kit's p-well to deep n-well junction without its series resistance |
 | macro | spice/junwell.sp | the blocks, the kit buffers of the controller outputs and the pins |
 
@@ -159,6 +159,8 @@ make test
 | `make results-table RUN="..."` | writes doc/results_table.rst from the last `signoff run` in build/signoff |
 | `make zero-k` | runs the whole circuit with K = 0 at ff_hot for 20 us |
 | `make limit-k50` | runs the whole circuit with K = 50 at tt for 26 us, a target just beyond the well's reach |
+| `make hold-phase` | runs the pumps alone, stops them at six phases of the pump clock and holds the well for 10 us at 85 C, at tt and ff_hot |
+| `make crossings-lock` | locks the whole circuit at ss_cold_rc_low and ff_hot_rc_high_low_supply, where the pump clock leaves its band |
 | `make venv` | makes the venv in build/venv from requirements.txt |
 | `bash flow/run.sh` | takes the controller through the OpenROAD flow into build/flow |
 
