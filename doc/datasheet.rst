@@ -245,10 +245,11 @@ Lock at the typical corner
 .. image:: lock_tt.png
 
 The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py.
-`make lock-plot` runs the bench and draws it, and this plot comes from that command on a fresh
-clone of commit 9eb4add on 2026-12-23, with an empty home folder.
+`make lock-plot` runs the bench and draws it. This plot was drawn by doc/plot_lock.py from the
+lock bench at tt in the CI run of commit 885e0cd on 2026-12-23, on the rebuilt pumps.
 PCODE is 129 and the target 120. The count settles within 2 counts of the target 3.07 us
-after EN, and LOCK rises at 3.97 us.
+after EN, and LOCK rises at 3.97 us. The first 50 MHz windows carry the well to -0.45 V, past
+the lock level, and the return pump brings the count back to the target at 5.9 us.
 
 Results
 -------
@@ -448,13 +449,16 @@ ground, which conduct well at ss and -40 C. Weak long devices ramp each flying c
 bottom plate, and strong stacks hold that plate at its rail while a switch edge passes, so a
 gate kick lands on the whole flying capacitor. Two latches pass only whole clock pulses, and
 about 100 ns after its last pulse the pump parks with every switch open and its n+ nodes tied
-to VBB. It has 89 MOSFETs and no kit cell.
+to VBB. It has 89 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.37 and -1.43 V at tt, ss_cold
+and ff_hot, and it moves the well by 5.3, 5.7 and 4.8 mV a cycle at -0.45 V (pump_neg bench, CI
+run of commit 885e0cd).
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
 driven to VDD while its branch restores, so the idle switch stays off at every well level and
 each rate moves the well by the same share of its level. The return pump also holds the zero
-clamp. It has 37 MOSFETs and no kit cell.
+clamp, which pulls the well from -1.0 V to within 10 mV of ground in 189 to 195 ns (pump_ret
+bench, CI run of commit 885e0cd). It has 37 MOSFETs and no kit cell.
 
 Controller
 ----------
@@ -549,19 +553,21 @@ Unmet rows and known limits
 ---------------------------
 
 signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
-the attempts.
+the attempts. The figures below come from the CI run of commit 885e0cd on 2026-12-23.
 
-- The pump junction rows are not met. At tt and ss_cold the negative pump's branches pass
-  their rails by up to 230 mV from a start at 0 V, and in steady pumping at ss_cold branch_b
-  falls below VBB when its transfer switch opens before the slow restore switch closes. In
-  the whole circuit the two branches rise above ground on the p+ drains of their restore
-  switches, by up to 240 mV.
-- The pump clock's power at ff_hot is 55.1 uW against 50 uW.
-- One window at rate 001 moves the count up to 2.48 counts, over the plan's 2-count budget.
-- At the crossings of the specification's ranges, the pump clock's rates leave their bands
-  where the resistor corner is opposite to the MOS corner, and the return pump's deep step is
-  0.92% at ss_cold_rc_low.
+- Some pump junctions still pass 100 mV. In the whole circuit at ff_hot the negative pump's
+  park level shifter lifts its output 126.1 mV above VDD as the pump parks (lock bench) and
+  122.4 mV as it first starts (recover bench). At ss_cold the recover bench sees branch_a
+  100.2 mV above ground while the return pump lifts the well. The lock at tt and ss_cold stays
+  within 100 mV, at 98.2 and 85.8 mV.
+- In the pump benches the negative pump passes 100 mV in its open-circuit run on a 1 pF well
+  (162.7 mV at tt), in its start from 0 V at ff_hot (114.5 mV) and in its restart after 13 us
+  stopped at ff_hot (120.4 mV). The return pump passes it at tt (110.4 mV) when EN rises while
+  its clock already runs, which the macro does not do. Steady pumping, the stop at six phases,
+  pumping at -1.0 V and the parked pump stay within 100 mV at every corner and crossing.
+- At the crossings of the specification's ranges the pump clock's rates leave their bands
+  where the resistor corner is opposite to the MOS corner. The lock still settles within
+  3.07 us at both of those crossings (doc/crossings.rst).
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- CI misses its run-time budget. In the CI run of commit c179ea1 it took 49.7 minutes against
-  30 on eight cores, its ngspice runs 326 minutes against 150, and the lock at ff_hot 27.5
-  minutes against 15 (doc/run_times.rst).
+- CI misses its run-time budget. It took 39.1 minutes on eight cores, its ngspice runs 237.1
+  minutes against 120, and the hold at ff_hot 15.3 minutes against 15 (doc/run_times.rst).

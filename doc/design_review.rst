@@ -166,9 +166,14 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - Each PMOS gate is driven through its own capacitor, closes before its
        branch rises and opens before it falls. Branch edges are slow ramps.
        The largest forward voltage fell from 350 to 183 mV at tt, short of
-       100 mV (three attempts in the failure log).
+       100 mV (three attempts in the failure log). The rebuilt pump holds
+       each flying capacitor's bottom plate while a switch edge passes and
+       restores through a thin-oxide switch. Its start from 0 V gives 96 mV
+       at tt and 114.5 mV at ff_hot (CI run of commit 885e0cd).
      - pump_neg bench fwd_mv from the first edge at every corner, and
-       fwd_mv in the lock bench from enable. Both exist. Still open.
+       fwd_mv in the lock bench from enable. Both exist. The lock meets
+       100 mV at tt and ss_cold and misses at ff_hot (126.1 mV), and the
+       pump bench misses in its 1 pF open-circuit run. Listed.
    * - T1
      - The stopped negative pump leaves branch_a, gate_na and gate_nb floating
        at the well level of the stop. A later rise of VBB leaves these n+
@@ -179,9 +184,10 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        1.5 us rise the largest forward voltage fell from 684 mV to 28 to
        54 mV.
      - pump_neg bench fwd_parked_mv at every corner, and recover bench
-       fwd_mv watching the same nodes. Exists. Met in the pump bench. The
-       recover bench still shows 238 mV at tt on the branches above ground,
-       listed.
+       fwd_mv watching the same nodes. Exists. Met in the pump bench at
+       every corner and crossing with the rebuilt pump (28 to 76 mV). The
+       recover bench gives 98.7, 100.2 and 122.4 mV at tt, ss_cold and
+       ff_hot (CI run of commit 885e0cd), listed.
    * - T2
      - At rate 001 the switches are released before the last branch ramp
        ends, so at ff_hot branch_a goes 530 mV below VBB.
@@ -190,8 +196,9 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        the switches stay live until after the last ramp at any rate and
        phase.
      - pump_neg bench fwd_stop_mv, stopped at rate 001 at six phases of the
-       real pump clock, at every corner. Exists. Met at tt and ff_hot
-       (89 and 84 mV), 169 mV at ss_cold through the T3 edge, listed.
+       real pump clock, at every corner. Exists. Met with the rebuilt pump
+       at every corner and crossing (75 to 93 mV, CI run of commit
+       885e0cd).
    * - T3
      - In steady pumping at -0.45 V at ss_cold, branch_b goes 138 to 174 mV
        below VBB, so the start-up kicks are not the whole cause.
@@ -202,9 +209,10 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        tt. Larger cancel capacitors met this case but broke start-up, and
        were taken out.
      - pump_neg bench fwd_steady_mv (rates 111 and 001 with the real clock)
-       and fwd_deep_mv (-1.0 V) at every corner. Exists. The steady figure is
-       94 mV at ff_hot, 153 mV at tt and 197 mV at ss_cold, and the deep
-       figure is met at tt and ff_hot and 192 mV at ss_cold. Both listed.
+       and fwd_deep_mv (-1.0 V) at every corner. Exists. The rebuilt pump,
+       whose held plates take the kick and whose thin-oxide restore switch
+       conducts at ss_cold, meets both at every corner and crossing (74 to
+       93 mV, CI run of commit 885e0cd).
    * - C1
      - The pump clock's rates hold only while the resistor corner follows the
        MOS corner. Slow and cold MOS with low R and C runs 20 to 44% fast,

@@ -334,14 +334,20 @@ Rebuild of the negative pump on a changed structure
    8. Ramps over about 5 ns were not complete at the next edge, and the snap
       kicked the branches. Fix: shorter delay stages and faster ramps.
 
-   Two figures still miss. In the open-circuit run on a 1 pF well, branch_a,
-   parked at ground, dumps about 45 fC into the well at its first transfer,
-   so VBB jumps about 45 mV and the n+ nodes parked on the well are left up
-   to 162.7 mV below it at tt (fwd_mv). On the 20 pF well of the
-   specification the same charge moves VBB by about 2 mV. After 13 us
-   stopped, the restart gave 96.4 mV at tt and 119.1 mV at ff_hot
-   (fwd_resume_mv); the node behind the ff_hot figure is not traced yet.
-   Both rows stay listed.
+   Three figures still miss, all from the CI run of commit 885e0cd on
+   2026-12-23 with the rebuilt pump clock. In the open-circuit run on a 1 pF
+   well, branch_a, parked at ground, dumps about 45 fC into the well at its
+   first transfer, so VBB jumps about 45 mV and the n+ nodes parked on the
+   well are left up to 162.7 mV below it at tt (fwd_mv, 155.6 mV at ff_hot).
+   On the 20 pF well of the specification the same charge moves VBB by
+   about 2 mV. The start from 0 V gives 114.5 mV at ff_hot, and after 13 us
+   stopped the restart gives 120.4 mV at ff_hot (fwd_resume_mv). The nodes
+   behind the two ff_hot figures are not traced yet. In the whole circuit at
+   ff_hot the park shifter's output park_gate rises 126.1 mV above VDD as the
+   pump parks after a window (lock bench), against the 32 fF hold capacitors
+   of attempt 4. Larger ones slow the release that must end a low phase
+   ahead of the first pulse (attempts 1 and 7), so they were not tried. The
+   rows stay listed.
 
 Return pump
 -----------

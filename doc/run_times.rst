@@ -3,54 +3,57 @@ Run times
 
 A whole-circuit bench runs the ring, both pumps, the pump clock, the buffers of the controller
 outputs and the controller in d_cosim in one ngspice process on one thread, with KLU as the
-solver. The ring's edges hold the time step near 10 ps for the whole of each run, and every
+solver. The ring's edges and the 100 ps largest step hold the time step to about 63 ps on
+average for the whole of each run (1.5 us of the lock at tt took 23,927 steps), and every
 device of the macro is evaluated at every step, so a run's time follows its simulated time
 and the number of devices, and grows when more runs than cores share the machine.
 
 Budget
 ------
 
-The table compares the run of `.ci/run` on a clean clone of commit c179ea1 on 2026-12-23
-with the budget of CI. That run shared the eight cores with one whole-circuit run outside CI
-(make limit-k50) for its first 31 minutes.
+The table compares the run of `.ci/run` on a clean clone of commit 885e0cd on 2026-12-23, on
+the rebuilt pumps, with the budget of CI and with the run of commit c179ea1 before the rebuild.
+Both ran on the eight cores of this machine with an empty home folder. The run of commit
+885e0cd had the machine to itself.
 
-.. list-table:: Budget of CI against the run of commit c179ea1
+.. list-table:: Budget of CI against the runs of commits 885e0cd and c179ea1
    :header-rows: 1
 
    * - Item
      - Budget
+     - Run of commit 885e0cd
      - Run of commit c179ea1
-     - Run of commit 873bef6
+   * - whole of `.ci/run` on two cores
+     - 75 min
+     - not run, about 119 min of ngspice alone
+     - not run
    * - whole of `.ci/run` on eight cores
      - 30 min
+     - 39.1 min
      - 49.7 min
-     - 47 min
    * - ngspice minutes of every bench and fault
-     - 150 min
+     - 120 min
+     - 237.1 min
      - 326.0 min
-     - about 230 min
    * - longest whole-circuit run
      - 15 min
+     - 15.3 min (hold at ff_hot)
      - 27.5 min (lock at ff_hot)
-     - 23.6 min (lock at ff_hot)
    * - time-out over run, every bench
      - at least 4
+     - 4.8 at the least (pump_neg at tt)
      - 5.5 at the least (lock at ff_hot)
-     - 2.5 (lock at ff_hot)
 
-The whole-circuit runs took 25.7, 22.8 and 27.5 minutes for the lock at tt, ss_cold and
-ff_hot, 21.9, 17.8 and 25.9 minutes for the hold, 15.5, 13.6 and 17.1 minutes for the
-recover and 24.9 minutes for the agreement bench's lock. CI starts the ten of them together
-with the model and pump benches, and in the CI run of commit 9eb4add up to twelve ngspice
-runs were seen sharing the eight cores.
+The whole-circuit runs of commit 885e0cd took 37.5 minutes for the three locks, 34.5 for the
+three holds, 32.2 for the three recovers and 21.1 for the agreement bench, 125.3 minutes in
+all, with the lock at ff_hot at 13.9 minutes. The negative pump's bench took 48.2 minutes at
+its three corners and five crossings, most of it in the 13.8 us restart run that the review
+asked for at every corner and crossing, and the model bench 23.2 minutes.
 
-The budget is not met, and signoff/pending keeps it as lock_run_time. The machines of this
-kind differ. On the machine of this run, the lock at tt with one to four other runs beside it
-took 16.9 minutes (make lock-plot on a fresh clone of commit 9eb4add on 2026-12-23), against
-25.7 minutes among the runs of CI. Most of the gap to the budget is the number of whole-circuit
-runs that CI starts at once on eight cores, and even with few runs beside it the lock misses
-the 15 minutes. On two cores the 326 ngspice minutes alone would take about 163 minutes, past
-CI's two-hour limit.
+The budget is not met, and signoff/pending keeps it as lock_run_time. On two cores the 237
+ngspice minutes alone come to about 119 minutes, past the 75-minute budget and CI's two-hour
+limit, so the run held to two cores was not made: it would not have finished within this
+session. The rebuild cut the ngspice minutes by 27% and the longest whole-circuit run by 44%.
 
 Where the time goes
 -------------------
