@@ -196,7 +196,7 @@ so a small K is out of reach. The loop model sweeps K from 0 to 63 at each corne
 draws for each K over 40 us, and the table gives the range of K whose every draw settles
 within 2 counts by 8 us and stays there.
 
-.. list-table:: Range of K that locks within 8 us (model bench, CI run of commit c179ea1)
+.. list-table:: Range of K that locks within 8 us (model bench, CI run of commit 885e0cd)
    :header-rows: 1
 
    * - Corner
@@ -205,26 +205,27 @@ within 2 counts by 8 us and stays there.
      - Highest K that raised LIMIT
      - Latest LIMIT, tracking window
    * - tt
-     - 54
+     - 55
      - 63
      - 50
-     - 32
+     - 34
    * - ss_cold
      - 53
      - 63
      - 49
-     - 33
+     - 34
    * - ff_hot
-     - 55
+     - 56
      - 63
      - 52
-     - 31
+     - 36
 
 K = 60 is the design point of every row. Keep K inside the range of your slowest-tuning
-corner (55 to 63 over the three corners). Over the whole sweep no draw ended with neither
+corner (56 to 63 over the three corners). Over the whole sweep no draw ended with neither
 LOCK nor LIMIT, and no draw raised LIMIT while its target lay more than 2 counts above the
-count at that draw's pump floor. In that run LIMIT rose by the 33rd tracking window at the
-latest, about 31 us after EN. A K just below the range locks late or raises LIMIT, as the target nears the
+count at that draw's pump floor. In that run LIMIT rose by the 36th tracking window at the
+latest, about 34 us after EN. The rebuilt negative pump's smaller step moved the lowest K up
+by one at tt and ff_hot. A K just below the range locks late or raises LIMIT, as the target nears the
 count at the pump's floor. A target above PCODE is out of reach the other way, and the return
 pump then holds the well at 0 V.
 
@@ -278,7 +279,7 @@ bench's 10 nA leakage, and each pump moves it by its step per cycle at the pump 
 for its code. The model bench takes every parameter from block simulations that it runs itself
 at the same corner, with the extracted ring.
 
-.. list-table:: Model parameters from the block runs (model bench, CI run)
+.. list-table:: Model parameters from the block runs (model bench, CI run of commit 885e0cd)
    :header-rows: 1
 
    * - Parameter
@@ -302,17 +303,17 @@ at the same corner, with the extracted ring.
      - 0.27%
      - 0.22%
    * - pump clock at rates 001, 011 and 111
-     - 15.4, 35.9, 57.7 MHz
-     - 14.6, 30.4, 45.5 MHz
-     - 14.0, 34.6, 58.4 MHz
+     - 15.4, 36.0, 53.6 MHz
+     - 14.7, 30.4, 42.9 MHz
+     - 13.8, 34.4, 53.1 MHz
    * - negative step at -0.45 V, rate 111
-     - 5.36 mV
-     - 6.00 mV
-     - 5.49 mV
+     - 5.30 mV
+     - 5.86 mV
+     - 4.79 mV
    * - return step at -0.45 V, rate 111
-     - 1.34%
-     - 1.51%
-     - 1.18%
+     - 1.37%
+     - 1.54%
+     - 1.20%
    * - period jitter, an estimate from .noise
      - 1.87 ps
      - 1.15 ps
@@ -322,18 +323,19 @@ The jitter is an estimate from .noise on one ring stage at its switching point, 
 from 100 MHz to 10 GHz and divided by the slope of the stage's edge, because ngspice has no
 periodic noise analysis and its devices are silent in transient. Over an 800 ns gate it moves
 a count by about 0.003 counts, against 0.5 counts of quantisation. The model uses each rate's
-own step, because the negative step depends on the rate (7.0, 6.7 and 5.4 mV at -0.45 V at tt
-for rates 001, 011 and 111, in the model bench of the CI run).
+own step. With the rebuilt negative pump the step at -0.45 V hardly depends on the rate any
+more (5.37, 5.34 and 5.30 mV near -0.47 V at tt for rates 001, 011 and 111, where the pump before
+its rebuild gave 7.0, 6.7 and 5.4 mV).
 
 The model runs 1000 draws at each corner with a fixed seed. Each draw takes a random start
 phase, the jitter, a mismatch scale on the ring's rate from the measured sigma, and pump clock
 rates anywhere within 20% of the measured ones, the band of the pump clock's own rows. The
 histogram gives the late error of every draw, drawn by doc/plot_model.py from the draws of the
-CI run.
+CI run of commit 885e0cd.
 
 .. image:: model_error.png
 
-.. list-table:: Model draws, K = 60 (model bench, CI run)
+.. list-table:: Model draws, K = 60 (model bench, CI run of commit 885e0cd)
    :header-rows: 1
 
    * - Figure
@@ -350,8 +352,8 @@ CI run.
      - 100%
    * - settling time, median and worst
      - 3.07, 5.77 us
-     - 3.07, 5.77 us
-     - 3.07, 5.77 us
+     - 3.07, 3.97 us
+     - 3.07, 3.97 us
    * - PCODE, mean and sigma
      - 128.6, 0.53
      - 104.4, 0.51
@@ -361,24 +363,26 @@ CI run.
      - 103, 106
      - 156, 158
    * - one window at rate 001, largest move
-     - 2.45 counts, unmet
-     - 2.48 counts, unmet
-     - 1.98 counts
+     - 1.97 counts
+     - 1.94 counts
+     - 1.69 counts
    * - windows at rate 001 that crossed the dead band
-     - 2
-     - 19
-     - 4
+     - 5
+     - 14
+     - 0
 
 The plan's loop budget asked that one window at rate 001 move the count under 2 counts, so
 that a reading of -2 can't end beyond +2. With the measured slope of 18.9 to 21.8 counts per
-volt and a clock at the top of its band, it moves up to 2.48 counts, and the count crossed the
-dead band in a few windows of the 1000 draws at every corner. Every draw still locked within
+volt and a clock at the top of its band, it moved up to 2.48 counts with the negative pump
+before its rebuild. The rebuilt pump steps 4.8 to 5.9 mV a cycle at -0.45 V in place of 7.0 mV,
+and the largest move is now 1.97 counts, just inside the budget. The count still crossed the
+dead band in 5 and 14 windows of the 1000 draws at tt and ss_cold, and every draw locked within
 2 counts.
 
 The agreement bench runs the same block simulations and the model at tt, then the whole
 circuit on transistors. Over the two windows that end after 8 us, the model's mean count is
-120.00 and the transistors' is 119.50, so count_error is 0.50 counts, within the 2 counts of
-the agreement row. The model moves the
+120.22 and the transistors' is 120.00, so count_error is 0.22 counts, within the 2 counts of
+the agreement row (CI run of commit 885e0cd). The model moves the
 well 5 to 9% further per negative window than the whole circuit, because it leaves out the
 pump's start and stop kicks of about 2 mV (the model's windows against the lock bench's window
 log at tt, runs of 2026-12-23 on the netlists of commit 873bef6).

@@ -47,10 +47,12 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - lock bench at every corner, and the model bench at every corner with
        the measured slope, steps and rates: 1000 draws with the pump clock
        anywhere in its +-20% band, worst late error 2 counts at every corner.
-       One window at rate 001 moves the count up to 2.45 counts at tt and
-       2.48 at ss_cold, over the 2-count budget (model_slow_step, listed),
-       and the count crossed the dead band in 2, 19 and 4 windows of all
-       draws at tt, ss_cold and ff_hot. Both in CI.
+       One window at rate 001 moved the count up to 2.45 counts at tt and
+       2.48 at ss_cold with the pump before its rebuild. With the rebuilt
+       pump's smaller step it moves up to 1.97, 1.94 and 1.69 counts at tt,
+       ss_cold and ff_hot, inside the 2-count budget (model_slow_step), and
+       the count crossed the dead band in 5, 14 and 0 windows of all draws
+       (CI run of commit 885e0cd). Both in CI.
    * - R4
      - A loop orbiting -2, 0, +2, 0 never raises LOCK.
      - LOCK wrong
