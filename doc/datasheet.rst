@@ -14,8 +14,8 @@ buffers are simulated as schematics with estimated wire loads. The controller is
 SystemVerilog. In the whole-circuit benches it runs in ngspice through d_cosim and Icarus
 Verilog, and it is taken through the kit's OpenROAD flow on its own. Each table says which
 netlist and which run its figures come from. "The CI run" is the run of `.ci/run` on a clean
-clone of commit 873bef6 on 2026-12-23, which ran `signoff run` on every configuration in
-signoff/.
+clone of commit 885e0cd on 2026-12-23, which ran `signoff run` on every configuration in
+signoff/ on the rebuilt pumps and pump clock.
 
 Block diagram
 -------------
@@ -238,7 +238,8 @@ the pump stopped 20.97 us after EN. LOCK stayed low.
 The whole circuit with K = 0 at ff_hot (make zero-k, run on 2026-12-23 with the deck and
 netlists of commit 873bef6) raised LIMIT 10.27 us after EN and
 stopped the pump 10.17 us after EN, with the well no lower than -1.259 V. The ring's devices
-are modelled down to -1.95 V of body bias.
+are modelled down to -1.95 V of body bias. Neither of these two runs has been made again on the
+rebuilt pumps, whose open-circuit level is -1.37 to -1.43 V.
 
 Lock at the typical corner
 --------------------------
