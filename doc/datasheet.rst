@@ -455,8 +455,8 @@ bottom plate, and strong stacks hold that plate at its rail while a switch edge 
 gate kick lands on the whole flying capacitor. Two latches pass only whole clock pulses, and
 about 100 ns after its last pulse the pump parks with every switch open and its n+ nodes tied
 to VBB. It has 89 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.37 and -1.43 V at tt, ss_cold
-and ff_hot, and it moves the well by 5.3, 5.7 and 4.8 mV a cycle at -0.45 V (pump_neg bench, CI
-run of commit 885e0cd).
+and ff_hot, and it moves the well by 5.3, 5.7 and 4.7 mV a cycle at -0.45 V (pump_neg bench of
+2026-12-23 with the return pump's clock load corrected after the CI run of commit 885e0cd).
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
@@ -567,7 +567,8 @@ the attempts. The figures below come from the CI run of commit 885e0cd on 2026-1
   within 100 mV, at 98.2 and 85.8 mV.
 - In the pump benches the negative pump passes 100 mV in its open-circuit run on a 1 pF well
   (162.7 mV at tt), in its start from 0 V at ff_hot (114.5 mV) and in its restart after 13 us
-  stopped at ff_hot (120.4 mV). The return pump passes it at tt (110.4 mV) when EN rises while
+  stopped (128.9 mV at ff_hot and 100.6 mV at tt, pump_neg bench of 2026-12-23 with the return
+  pump's clock load corrected after the CI run). The return pump passes it at tt (110.4 mV) when EN rises while
   its clock already runs, which the macro does not do. Steady pumping, the stop at six phases,
   pumping at -1.0 V and the parked pump stay within 100 mV at every corner and crossing.
 - At the crossings of the specification's ranges the pump clock's rates leave their bands

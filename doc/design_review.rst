@@ -317,7 +317,7 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - pump_neg bench restart after 13 us stopped, with its state nodes
        printed, rows pump_neg_junctions_restart and pump_neg_restart_pulse
        at every corner and crossing. The restart's junction figure misses at
-       ff_hot and is listed.
+       tt and ff_hot (100.6 and 128.9 mV) and is listed.
    * - P4
      - A larger step in hold included the stop itself and once passed
        pulses through a stopped clock gate.

@@ -341,7 +341,9 @@ Rebuild of the negative pump on a changed structure
    well are left up to 162.7 mV below it at tt (fwd_mv, 155.6 mV at ff_hot).
    On the 20 pF well of the specification the same charge moves VBB by
    about 2 mV. The start from 0 V gives 114.5 mV at ff_hot, and after 13 us
-   stopped the restart gives 120.4 mV at ff_hot (fwd_resume_mv). The nodes
+   stopped the restart gives 120.4 mV at ff_hot (fwd_resume_mv), 128.9 mV
+   once the bench's return pump clock load was corrected (see "Return pump
+   clock load in the pump bench"). The nodes
    behind the two ff_hot figures are not traced yet. In the whole circuit at
    ff_hot the park shifter's output park_gate rises 126.1 mV above VDD as the
    pump parks after a window (lock bench), against the 32 fF hold capacitors
@@ -559,6 +561,32 @@ Pump bench too short for a slow pump clock
    value there (CI run of commit 76ddb46). Fix: the run lasts 820 ns, which
    holds five rises after 300 ns at 10 MHz. The bench then gave its figures
    at that crossing (pump_neg bench, 2026-12-23).
+
+Return pump clock load in the pump bench
+   The negative pump bench loaded the real pump clock with a kit and2 cell
+   for the return pump's clock gate, which the rebuilt return pump no longer
+   has. Its clock input is an inverter and one NAND drive, about 2.1 um2 of
+   thin gate, several times the and2's input. Fix: a 15 fF estimate in its
+   place. The reruns of 2026-12-23 at every corner and crossing moved the
+   restart figure from 96.4 to 100.6 mV at tt and from 120.4 to 128.9 mV at
+   ff_hot, and the junction figure at ff_hot_low_supply from 91.2 to
+   142.2 mV. Every row that was met stayed met, and the misses stay listed.
+
+Hold-phase figures lost between runs
+   The first run of the hold-phase deck printed empty stop times and droops
+   (hold_phase bench at ff_hot, 2026-12-23). Cause: ngspice keeps a vector
+   made after a run only in that run's plot, so the stop time set in the
+   loop was gone once the next run started. Fix: every vector the loop uses
+   is declared before the first run, as the pump bench does.
+
+Pending row left on a met row
+   The first clean-clone CI run of the rebuild (commit 76ddb46) failed,
+   because signoff/pending still listed model_slow_step, which the rebuilt
+   pump's smaller step had met, and because the new clamp row
+   pump_ret_junctions_clamp missed at ff_hot without a row. Cause: the
+   pending list was written before the run that judged those rows. Fix: the
+   list follows that run's report, and the clamp was mended (see "Kick of
+   the clamp's level shifter").
 
 Start-up bench too short for a slow pump clock
    At the crossing ff_hot_rc_high_low_supply the pump clock ran at 10.6 MHz,

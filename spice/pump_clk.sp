@@ -76,6 +76,7 @@ xno2 clock square vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * The ring runs at twice the output rate, and each output phase lasts one whole ring period.
 * Out_n is dynamic only while the clock is low in a running ring. Once the ring has stopped,
 * the clear PMOS holds it high and every other node is driven by the resting clock.
+* Every divider device is minimum size, because each drives one or two gates.
 xpd1 sample_top out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd2 sample clock sample_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnd1 sample out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -87,7 +88,7 @@ xnd4 out_n clock out_n_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xnd5 out_n_foot precharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpclear out_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, so the first edge wins while hold still rises
 xpout out out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives both pumps' clock inputs
-xnout out out_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xnout out out_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; narrower, the NMOS is stronger
 
 * Keep the ring running to the next falling output edge
 * Keep is set while rate0 is high and cleared while the output is high, so a rate that
