@@ -57,15 +57,17 @@ end
 
 * Stop after the second window that ends 8 us after EN
 * Windows end at 8.57 and 9.47 us, so the lock rows see the settled count twice.
-echo "lock: running 9.6 us"
-tran 100p 9.6u
+let run_end = 9.6u
+let power_end = 8.1u
+echo "lock: running $&run_end s"
+tran 100p $&run_end
 
 * Report the well
 meas tran vbb_start find v(vbb) at=0
 let vbb_t0_mv = vbb_start*1e3
 meas tran vbb_min min v(vbb)
 let vbb_min_v = vbb_min
-meas tran vbb_end find v(vbb) at=9.6u
+meas tran vbb_end find v(vbb) at=$&run_end
 let vbb_lock_v = vbb_end
 
 * Watch every pump junction
@@ -75,8 +77,8 @@ let fwd_at = 0
 set fwd_node = none
 foreach node $below_vbb
   let margin = v(vbb) - v(xjunwell.$node)
-  meas tran peak max margin from=100n to=9.6u
-  meas tran peak_at max_at margin from=100n to=9.6u
+  meas tran peak max margin from=100n to=$&run_end
+  meas tran peak_at max_at margin from=100n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -85,8 +87,8 @@ foreach node $below_vbb
 end
 foreach node $above_vss
   let margin = v(xjunwell.$node)
-  meas tran peak max margin from=100n to=9.6u
-  meas tran peak_at max_at margin from=100n to=9.6u
+  meas tran peak max margin from=100n to=$&run_end
+  meas tran peak_at max_at margin from=100n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -95,8 +97,8 @@ foreach node $above_vss
 end
 foreach node $below_vss
   let margin = -v(xjunwell.$node)
-  meas tran peak max margin from=100n to=9.6u
-  meas tran peak_at max_at margin from=100n to=9.6u
+  meas tran peak max margin from=100n to=$&run_end
+  meas tran peak_at max_at margin from=100n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -105,8 +107,8 @@ foreach node $below_vss
 end
 foreach node $above_vdd
   let margin = v(xjunwell.$node) - v(vdd)
-  meas tran peak max margin from=100n to=9.6u
-  meas tran peak_at max_at margin from=100n to=9.6u
+  meas tran peak max margin from=100n to=$&run_end
+  meas tran peak_at max_at margin from=100n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -115,8 +117,8 @@ foreach node $above_vdd
 end
 foreach branch a b
   let margin = max(v(xjunwell.xpump_ret.share_$branch), v(vbb)) - v(xjunwell.xpump_ret.nwell_$branch)
-  meas tran peak max margin from=100n to=9.6u
-  meas tran peak_at max_at margin from=100n to=9.6u
+  meas tran peak max margin from=100n to=$&run_end
+  meas tran peak_at max_at margin from=100n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -134,7 +136,7 @@ let f0_mhz = 40/(tring_b-tring_a)/1e6
 
 * Report calibration power from enable to 8 us
 let psupply = -v(vsupply)*i(vsup)
-meas tran supply_power avg psupply from=100n to=8.1u
+meas tran supply_power avg psupply from=100n to=$&power_end
 let power_mw = supply_power*1e3
 
 let en_us = 0.1

@@ -53,6 +53,16 @@ vraise raise 0 0
 sraise vbb raise_path raise 0 bench_switch
 rraise raise_path 0 75k
 
+* Pace the time step while the pump or its clock moves
+* ngspice keeps one largest step for a whole run. The restart run takes a largest step of
+* 2 ns, and this sine on an isolated node holds its steps near those of a 100 ps run while
+* its gate is high. The gate is low from 1 us, when the pump has parked and its clock has
+* stopped, until 100 ns before the restart, and low in every other run.
+vpace_gate pace_gate 0 pwl(0 0 1u 0)
+bpace pace 0 v=v(pace_gate)*sin(2*pi*3.3e9*time)
+cpace pace 0 1p
+rpace pace 0 1meg
+
 * Place block under test
 xdut clk en vbb vdd_block 0 pump_neg
 
@@ -424,12 +434,13 @@ alter @vraise[pwl] = [ 0 0 1u 0 ]
 alter @venable[pwl] = [ 0 0 100n 0 100.2n $&supply_level 400n $&supply_level 400.2n 0 13.4u 0 13.4002u $&supply_level ]
 alter @vfast[pwl] = [ 0 0 100n 0 100.2n $&supply_level 400n $&supply_level 400.2n 0 13.4u 0 13.4002u $&supply_level ]
 alter @vslow[pwl] = [ 0 0 100n 0 100.2n $&supply_level 400n $&supply_level 400.2n 0 13.4u 0 13.4002u $&supply_level ]
+alter @vpace_gate[pwl] = [ 0 1 1u 1 1.001u 0 13.3u 0 13.301u 1 ]
 save v(vbb) v(vdd_block) v(clk) v(en)
 + v(xdut.branch_a) v(xdut.branch_b) v(xdut.gate_pa) v(xdut.gate_pb) v(xdut.gate_na) v(xdut.gate_nb)
 + v(xdut.park_gate) v(xdut.park_gate_n) v(xdut.phase_a) v(xdut.phase_b)
 + v(xdut.phase0) v(xdut.phase1) v(xdut.middle0) v(xdut.middle1) v(xdut.delay0) v(xdut.delay1)
 + v(xdut.end0) v(xdut.end1) v(xdut.enable_n) v(xdut.enable_latched) v(xdut.gated) v(xdut.gated_n)
-tran 50p 13.8u 0 100p
+tran 50p 13.8u 0 2n
 let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
 let below_branch = max(v(vbb) - v(xdut.branch_a), v(vbb) - v(xdut.branch_b))
 let below_gate = max(v(vbb) - v(xdut.gate_na), v(vbb) - v(xdut.gate_nb))

@@ -34,7 +34,11 @@ def main():
     top.plot(well[:, 0] * 1e6, well[:, 1], color="tab:blue", linewidth=1)
     top.set_ylabel("VBB (V)")
     top.grid(True, alpha=0.3)
-    bottom.step(window_us, count, where="post", color="tab:red", label="count")
+    # Draw each count over the window that it measured
+    # A window's line gives its end, so each step runs back one window length from there.
+    length_us = float(np.median(np.diff(window_us))) if len(window_us) > 1 else 0.9
+    edges_us = np.concatenate([[window_us[0] - length_us], window_us])
+    bottom.step(edges_us, np.concatenate([[count[0]], count]), where="pre", color="tab:red", label="count")
     bottom.plot(window_us, target, "k--", linewidth=1, label="target")
     bottom.fill_between(window_us, target - 2, target + 2, color="grey", alpha=0.2, label="target +-2")
     bottom.axvline(8.1, color="grey", linestyle=":", linewidth=1)

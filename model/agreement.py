@@ -21,7 +21,17 @@ MACRO = ".include spice/junwell.sp"
 CONTROLLER = ROOT / "build" / "cosim" / "junwell_cosim.vvp"
 PHASES = 1000
 SEED = 1
-BLOCK_WORKERS = 2
+BLOCK_WORKERS = 1
+
+# Compare the locked counts over the two windows that end after 5 us from EN
+# The loop settles within 4.1 us of EN at tt, so the whole circuit stops at 6.9 us, after
+# the windows that end at 5.87 and 6.77 us, in place of the lock bench's 9.6 us.
+LATE_US = 5.0
+STOP_US = 6.9
+
+# Skip devices whose terminals did not move
+# The agreement reads counts and well levels, not the junction peaks that bypass moves.
+BYPASS = ".options bypass=1"
 
 
 def say(text):
@@ -39,24 +49,36 @@ def lock_deck(source, root, prelude):
         raise blocks.SimulationError(f"the lock deck no longer holds '{MACRO}'")
     body = [f".include {root / 'spice' / 'junwell.sp'}" if line.strip() == MACRO else line
             for line in lines[1:]]
-    text = "\n".join([lines[0], "", prelude, ""] + body) + "\n"
+    text = "\n".join([lines[0], "", prelude, "", BYPASS, ""] + body) + "\n"
     return text.replace("$ROOT", str(root))
 
 
+RUN_END = re.compile(r"^let run_end = ([0-9.]+)u\s*$", re.M)
+POWER_END = re.compile(r"^let power_end = ([0-9.]+)u\s*$", re.M)
+
+
 def lock_settings(source):
-    """K, EN and the end of the run, as the lock deck sets them."""
+    """K and EN, as the lock deck sets them."""
     bits = dict(re.findall(r"^rk([0-5])\s+(k_high|0)\s+k\1\s", source, re.M))
     if sorted(bits) != [str(bit) for bit in range(6)]:
         raise blocks.SimulationError("the lock deck's K pins could not be read")
     k = sum(1 << int(bit) for bit, level in bits.items() if level == "k_high")
-    stop = re.findall(r"^tran\s+\S+\s+([0-9.]+)u\s*$", source, re.M)
     enable = re.findall(r"^let en_us = ([0-9.]+)\s*$", source, re.M)
-    if len(stop) != 1 or len(enable) != 1:
-        raise blocks.SimulationError("the lock deck's run length or EN time could not be read")
-    return k, float(enable[0]), float(stop[0])
+    if len(enable) != 1:
+        raise blocks.SimulationError("the lock deck's EN time could not be read")
+    return k, float(enable[0])
 
 
-def transistor_figures(folder, late_us=loop.LATE_US):
+def shortened(source, stop_us):
+    """The lock deck with its run and its power window ended at stop_us."""
+    if len(RUN_END.findall(source)) != 1 or len(POWER_END.findall(source)) != 1:
+        raise blocks.SimulationError("the lock deck's run end or power window could not be read")
+    power_us = min(float(POWER_END.search(source).group(1)), stop_us)
+    source = RUN_END.sub(f"let run_end = {stop_us:g}u", source)
+    return POWER_END.sub(f"let power_end = {power_us:g}u", source)
+
+
+def transistor_figures(folder, late_us=LATE_US):
     """PCODE, late count and late error of the whole-circuit run."""
     rows = lock_figures.read_windows(folder / "windows.log")
     run_log = folder / "run.log"
@@ -72,15 +94,15 @@ def transistor_figures(folder, late_us=loop.LATE_US):
     return figures
 
 
-def model_figures(parameters, k, end_us, phases=PHASES, seed=SEED):
+def model_figures(parameters, k, end_us, phases=PHASES, seed=SEED, late_us=LATE_US):
     """PCODE and late count of the model over evenly spread start phases, with jitter."""
     rng = np.random.default_rng(seed)
     pcodes, late, errors, wells = [], [], [], []
     for index in range(phases):
         windows = loop.run(parameters, k, loop.Draw(start_phase=(index + 0.5) / phases), end_us, rng)
         pcodes.append(windows[0].count)
-        late += loop.late_counts(windows)
-        errors.append(loop.late_error(windows))
+        late += loop.late_counts(windows, late_us)
+        errors.append(loop.late_error(windows, late_us))
         wells.append(windows[-1].vbb_v)
     return {"pcode": float(np.mean(pcodes)), "late_count": float(np.mean(late)),
             "late_error_worst": max(errors), "vbb_lock_v": float(np.mean(wells))}
@@ -94,7 +116,9 @@ def main():
     if not CONTROLLER.is_file():
         raise blocks.SimulationError(f"{CONTROLLER} is missing; make cosim builds it")
     source = LOCK_DECK.read_text()
-    k, en_us, stop_us = lock_settings(source)
+    k, en_us = lock_settings(source)
+    stop_us = STOP_US
+    source = shortened(source, stop_us)
 
     # Start the whole circuit first, since it takes longest
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "lock"

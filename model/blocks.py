@@ -2,6 +2,9 @@
 
 import concurrent.futures
 import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import pathlib
@@ -12,6 +15,13 @@ import time
 import loop
 
 DECKS = pathlib.Path(__file__).resolve().parent / "decks"
+
+# Keep each block run's results by the text that it simulates
+# The model bench and the agreement bench run the same blocks at tt. The first to reach a run
+# makes it, and the other waits for it and reads its results. The key covers the deck and
+# every file that it includes, so a changed netlist, header or deck runs anew.
+CACHE = pathlib.Path(__file__).resolve().parents[1] / "build" / "blocks_cache"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NEEDED_KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
 
@@ -22,11 +32,16 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
-WORKERS = 2
+WORKERS = 1
 
-RING_LEVELS_V = (0.0, -0.1, -0.2, -0.3, -0.45, -0.6, -0.8, -1.0)
-NEG_LEVELS_V = (0.0, -0.2, -0.45, -0.7, -1.0)
-RET_LEVELS_V = (-0.05, -0.2, -0.45, -0.7, -1.0)
+# Well levels of the block runs
+# Straight lines between these points miss the ring's rate at the levels left out (-0.1, -0.3
+# and -0.6 V) by at most 0.12 MHz, a tenth of a count, and the pump steps at -0.7 V by under
+# 0.5%, from the model bench at tt in the CI run of commit 381becb, which took eight and five
+# levels.
+RING_LEVELS_V = (0.0, -0.2, -0.45, -0.8, -1.0)
+NEG_LEVELS_V = (0.0, -0.2, -0.45, -1.0)
+RET_LEVELS_V = (-0.05, -0.2, -0.45, -1.0)
 MISMATCH_SEEDS = tuple(range(1, 9))
 RING_STAGES = 13
 
@@ -164,9 +179,42 @@ def fill(template, fields):
     return text
 
 
-def run_deck(folder, text):
-    """Run one deck in a folder of its own and read its results."""
+def content_digest(path):
+    """Hash of a file's lines without its comment lines, which name the bench that wrote it."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: included by a block deck, but missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if not line.startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def cache_key(text):
+    """Hash of a deck and its simulator settings, with each included file by its contents."""
+    text = INCLUDE.sub(lambda match: f".include {content_digest(match.group(1))}", text)
+    return hashlib.sha256((SPICE_INIT + text).encode()).hexdigest()
+
+
+def run_deck(folder, text, cache=CACHE):
+    """Run one deck, or read the results of the same deck run before."""
     folder.mkdir(parents=True, exist_ok=True)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = cache_key(text)
+    entry = cache / f"{key}.json"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.is_file():
+            kept = json.loads(entry.read_text())
+            (folder / "cache.log").write_text(f"results of the run in {kept['folder']}, cache entry {key}\n")
+            return kept["results"]
+        results = simulate(folder, text)
+        partial = entry.with_suffix(".part")
+        partial.write_text(json.dumps({"folder": str(folder), "results": results}))
+        partial.replace(entry)
+        return results
+
+
+def simulate(folder, text):
+    """Run one deck in a folder of its own and read its results."""
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     with open(folder / "run.log", "w") as log:

@@ -358,16 +358,28 @@ def test_lock_deck_takes_the_header_ahead_and_the_macro_by_path():
 
 def test_lock_settings_are_read_from_the_deck():
     import agreement
-    assert agreement.lock_settings(agreement.LOCK_DECK.read_text()) == (60, 0.1, 9.6)
+    assert agreement.lock_settings(agreement.LOCK_DECK.read_text()) == (60, 0.1)
     deck = "rk5 k_high k5 50\nrk4 0 k4 50\nrk3 0 k3 50\nrk2 0 k2 50\nrk1 0 k1 50\nrk0 k_high k0 50\n"
-    assert agreement.lock_settings(deck + "tran 100p 2u\nlet en_us = 0.2\n") == (33, 0.2, 2.0)
+    assert agreement.lock_settings(deck + "let en_us = 0.2\n") == (33, 0.2)
     with pytest.raises(blocks.SimulationError):
         agreement.lock_settings(deck)
 
 
+def test_agreement_ends_the_lock_deck_early():
+    import agreement
+    source = agreement.LOCK_DECK.read_text()
+    assert "let run_end = 9.6u" in source and "let power_end = 8.1u" in source
+    text = agreement.shortened(source, 6.9)
+    assert "let run_end = 6.9u" in text and "let power_end = 6.9u" in text
+    assert "9.6u" not in text and "8.1u" not in text
+    assert "let power_end = 2u" in agreement.shortened("let run_end = 9.6u\nlet power_end = 2u\n", 6.9)
+    with pytest.raises(blocks.SimulationError):
+        agreement.shortened("tran 100p 9.6u\n", 6.9)
+
+
 def test_transistor_figures_from_a_written_run():
     import agreement
-    figures = agreement.transistor_figures(MODEL_CASES / "lock_tt")
+    figures = agreement.transistor_figures(MODEL_CASES / "lock_tt", late_us=loop.LATE_US)
     assert figures["pcode"] == 129
     assert figures["late_count"] == pytest.approx((118 + 120 + 121) / 3)
     assert figures["late_error_counts"] == 2
@@ -385,7 +397,7 @@ def test_transistor_loop_that_never_ran_fails():
 def test_model_figures_of_the_worked_loop():
     import agreement
     # One phase, half a cycle, is the worked loop above, whose only late window counts 121
-    figures = agreement.model_figures(linear_loop(), 60, 8.5, phases=1)
+    figures = agreement.model_figures(linear_loop(), 60, 8.5, phases=1, late_us=loop.LATE_US)
     assert figures == pytest.approx({"pcode": 128.0, "late_count": 121.0, "late_error_worst": 1,
                                      "vbb_lock_v": -0.24})
 
@@ -404,3 +416,30 @@ def test_parameters_file_labels_the_jitter_an_estimate(tmp_path):
     assert jitter == ["jitter_period_fs,,0,,806.226,fs,estimate from .noise of the schematic ring stage"]
     assert "neg_step_mv,111,-0.5,,4,mV,schematic pump clock and pumps" in rows
     assert "clock_mhz,001,,,100,MHz,schematic pump clock and pumps" in rows
+
+
+def test_block_cache_key_follows_included_files(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    deck = f"Ring\n.include {netlist}\n.end\n"
+    first = blocks.cache_key(deck)
+    assert blocks.cache_key(deck) == first
+    moved = tmp_path / "elsewhere.spice"
+    moved.write_text("* cells of another bench\n")
+    assert blocks.cache_key(f"Ring\n.include {moved}\n.end\n") == first
+    netlist.write_text("* cells\nr1 a 0 1k\n")
+    assert blocks.cache_key(deck) != first
+    with pytest.raises(blocks.SimulationError):
+        blocks.cache_key(f"Ring\n.include {tmp_path / 'missing.spice'}\n")
+
+
+def test_block_run_reads_a_kept_result_without_simulating(tmp_path):
+    deck = "Ring\n.end\n"
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    key = blocks.cache_key(deck)
+    (cache / f"{key}.json").write_text('{"folder": "/elsewhere", "results": {"f_mhz": 160.0}}')
+    folder = tmp_path / "ring_000"
+    assert blocks.run_deck(folder, deck, cache=cache) == {"f_mhz": 160.0}
+    assert not (folder / "run.sp").exists()
+    assert "/elsewhere" in (folder / "cache.log").read_text()
