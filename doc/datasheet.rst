@@ -14,8 +14,8 @@ buffers are simulated as schematics with estimated wire loads. The controller is
 SystemVerilog. In the whole-circuit benches it runs in ngspice through d_cosim and Icarus
 Verilog, and it is taken through the kit's OpenROAD flow on its own. Each table says which
 netlist and which run its figures come from. "The CI run" is the run of `.ci/run` on a clean
-clone of commit 885e0cd on 2026-12-23, which ran `signoff run` on every configuration in
-signoff/ on the rebuilt pumps and pump clock.
+clone of commit 4eb91cc on 2026-12-24, held to two cores, which ran `signoff run` on every
+configuration in signoff/ on the rebuilt pumps and pump clock.
 
 Block diagram
 -------------
@@ -165,6 +165,13 @@ puts 4.9 nA of the difference in the thin-oxide restore switch of the branch tha
 well, which passes 0.002 nA as the thick switch that it replaced. The rest is not traced to a
 node.
 
+In the whole circuit at 85 C the hold row reads 5.49, 5.08 and 7.51 mV at tt, ss_cold and
+ff_hot (CI run of commit 381becb). The figure is good to about half a millivolt. At ff_hot,
+halving the largest step moved it to 8.10 mV, because the loop locked at another count inside
+the dead band, and at ss_cold to 5.14 mV (runs of 2026-12-24). The results table below comes
+from the CI run of commit 4eb91cc, whose hold bench bypassed quiet devices, a lever dropped
+after that run because it moved the droop at ss_cold to 6.14 mV.
+
 Only RST_N starts a new PCODE measurement. Released with EN already high, it gives PCODE about
 26.5 REF periods later, because the reset synchroniser comes before the enable's (counted
 from the controller's registers).
@@ -196,7 +203,7 @@ so a small K is out of reach. The loop model sweeps K from 0 to 63 at each corne
 draws for each K over 40 us, and the table gives the range of K whose every draw settles
 within 2 counts by 8 us and stays there.
 
-.. list-table:: Range of K that locks within 8 us (model bench, CI run of commit 885e0cd)
+.. list-table:: Range of K that locks within 8 us (model bench, CI run of commit 4eb91cc)
    :header-rows: 1
 
    * - Corner
@@ -205,15 +212,15 @@ within 2 counts by 8 us and stays there.
      - Highest K that raised LIMIT
      - Latest LIMIT, tracking window
    * - tt
-     - 55
+     - 54
      - 63
      - 50
      - 34
    * - ss_cold
-     - 53
+     - 54
      - 63
-     - 49
-     - 34
+     - 48
+     - 33
    * - ff_hot
      - 56
      - 63
@@ -226,8 +233,8 @@ LOCK nor LIMIT, and no draw raised LIMIT while its target lay more than 2 counts
 count at that draw's pump floor. In that run LIMIT rose by the 36th tracking window at the
 latest, about 34 us after EN. The rebuilt negative pump's smaller step moved the lowest K up
 by one at tt and ff_hot. A K just below the range locks late or raises LIMIT, as the target nears the
-count at the pump's floor. A target above PCODE is out of reach the other way, and the return
-pump then holds the well at 0 V.
+count at the pump's floor. K is at most 63, so every target lies below PCODE, and no target is
+out of reach above it.
 
 The whole circuit with K = 50 at tt (make limit-k50, run on 2026-12-23 with the deck and
 netlists of commit c179ea1) sets a target of 100 counts against a PCODE of 129. The count
@@ -248,7 +255,7 @@ Lock at the typical corner
 
 The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py.
 `make lock-plot` runs the bench and draws it. This plot was drawn by doc/plot_lock.py from the
-lock bench at tt in the CI run of commit 885e0cd on 2026-12-23, on the rebuilt pumps.
+lock bench at tt in the CI run of commit 4eb91cc on 2026-12-24, on the rebuilt pumps.
 PCODE is 129 and the target 120. The count settles within 2 counts of the target 3.07 us
 after EN, and LOCK rises at 3.97 us. The first 50 MHz windows carry the well to -0.45 V, past
 the lock level, and the return pump brings the count back to the target at 5.9 us.
@@ -280,7 +287,7 @@ bench's 10 nA leakage, and each pump moves it by its step per cycle at the pump 
 for its code. The model bench takes every parameter from block simulations that it runs itself
 at the same corner, with the extracted ring.
 
-.. list-table:: Model parameters from the block runs (model bench, CI run of commit 885e0cd)
+.. list-table:: Model parameters from the block runs (model bench, CI run of commit 4eb91cc)
    :header-rows: 1
 
    * - Parameter
@@ -296,9 +303,9 @@ at the same corner, with the extracted ring.
      - 107.65 MHz
      - 170.05 MHz
    * - counts per volt near the lock point
-     - 20.6
-     - 18.9
-     - 21.8
+     - 21.0
+     - 19.2
+     - 22.2
    * - ring mismatch, sigma/mean of f0, 8 samples
      - 0.24%
      - 0.27%
@@ -332,11 +339,11 @@ The model runs 1000 draws at each corner with a fixed seed. Each draw takes a ra
 phase, the jitter, a mismatch scale on the ring's rate from the measured sigma, and pump clock
 rates anywhere within 20% of the measured ones, the band of the pump clock's own rows. The
 histogram gives the late error of every draw, drawn by doc/plot_model.py from the draws of the
-CI run of commit 885e0cd.
+CI run of commit 4eb91cc.
 
 .. image:: model_error.png
 
-.. list-table:: Model draws, K = 60 (model bench, CI run of commit 885e0cd)
+.. list-table:: Model draws, K = 60 (model bench, CI run of commit 4eb91cc)
    :header-rows: 1
 
    * - Figure
@@ -352,7 +359,7 @@ CI run of commit 885e0cd.
      - 100%
      - 100%
    * - settling time, median and worst
-     - 3.07, 5.77 us
+     - 3.07, 4.87 us
      - 3.07, 3.97 us
      - 3.07, 3.97 us
    * - PCODE, mean and sigma
@@ -364,26 +371,32 @@ CI run of commit 885e0cd.
      - 103, 106
      - 156, 158
    * - one window at rate 001, largest move
-     - 1.97 counts
      - 1.94 counts
-     - 1.69 counts
+     - 1.90 counts
+     - 1.65 counts
    * - windows at rate 001 that crossed the dead band
-     - 5
-     - 14
-     - 0
+     - 9
+     - 12
+     - 1
 
 The plan's loop budget asked that one window at rate 001 move the count under 2 counts, so
-that a reading of -2 can't end beyond +2. With the measured slope of 18.9 to 21.8 counts per
+that a reading of -2 can't end beyond +2. With the measured slope of 19.2 to 22.2 counts per
 volt and a clock at the top of its band, it moved up to 2.48 counts with the negative pump
 before its rebuild. The rebuilt pump steps 4.8 to 5.9 mV a cycle at -0.45 V in place of 7.0 mV,
-and the largest move is now 1.97 counts, just inside the budget. The count still crossed the
-dead band in 5 and 14 windows of the 1000 draws at tt and ss_cold, and every draw locked within
-2 counts.
+and the largest move is now 1.94 counts, just inside the budget. The count still crossed the
+dead band in 9, 12 and 1 windows of the 1000 draws at tt, ss_cold and ff_hot, and every draw
+locked within 2 counts.
+
+The model takes the ring's rate at five well levels and each pump's step at four, and joins
+them by straight lines. At tt those lines miss the rate at the levels between them by at most
+0.12 MHz, a tenth of a count (model bench at tt in the CI run of commit 381becb, which took
+eight ring levels).
 
 The agreement bench runs the same block simulations and the model at tt, then the whole
-circuit on transistors. Over the two windows that end after 8 us, the model's mean count is
-120.22 and the transistors' is 120.00, so count_error is 0.22 counts, within the 2 counts of
-the agreement row (CI run of commit 885e0cd). The model moves the
+circuit on transistors to 6.9 us. Over the two windows that end after 5 us, the model's mean
+count is 119.69 and the transistors' is 120.00, so count_error is -0.31 counts, within the 2
+counts of the agreement row (CI run of commit 4eb91cc). Over the windows that end after 8 us
+of the full lock it was 0.22 counts (CI run of commit 885e0cd). The model moves the
 well 5 to 9% further per negative window than the whole circuit, because it leaves out the
 pump's start and stop kicks of about 2 mV (the model's windows against the lock bench's window
 log at tt, runs of 2026-12-23 on the netlists of commit 873bef6).
@@ -455,15 +468,15 @@ bottom plate, and strong stacks hold that plate at its rail while a switch edge 
 gate kick lands on the whole flying capacitor. Two latches pass only whole clock pulses, and
 about 100 ns after its last pulse the pump parks with every switch open and its n+ nodes tied
 to VBB. It has 89 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.37 and -1.43 V at tt, ss_cold
-and ff_hot, and it moves the well by 5.3, 5.7 and 4.7 mV a cycle at -0.45 V (pump_neg bench of
-2026-12-23 with the return pump's clock load corrected after the CI run of commit 885e0cd).
+and ff_hot, and it moves the well by 5.3, 5.7 and 4.8 mV a cycle at -0.45 V (pump_neg bench,
+CI run of commit 4eb91cc).
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
 driven to VDD while its branch restores, so the idle switch stays off at every well level and
 each rate moves the well by the same share of its level. The return pump also holds the zero
 clamp, which pulls the well from -1.0 V to within 10 mV of ground in 189 to 195 ns (pump_ret
-bench, CI run of commit 885e0cd). It has 37 MOSFETs and no kit cell.
+bench, CI run of commit 4eb91cc). It has 37 MOSFETs and no kit cell.
 
 Controller
 ----------
@@ -558,22 +571,25 @@ Unmet rows and known limits
 ---------------------------
 
 signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
-the attempts. The figures below come from the CI run of commit 885e0cd on 2026-12-23.
+the attempts. The figures below come from the CI run of commit 4eb91cc on 2026-12-24.
 
 - Some pump junctions still pass 100 mV. In the whole circuit at ff_hot the negative pump's
-  park level shifter lifts its output 126.1 mV above VDD as the pump parks (lock bench) and
-  122.4 mV as it first starts (recover bench). At ss_cold the recover bench sees branch_a
-  100.2 mV above ground while the return pump lifts the well. The lock at tt and ss_cold stays
-  within 100 mV, at 98.2 and 85.8 mV.
+  park level shifter lifts its output 126.1 mV above VDD as the pump is released for a window
+  (lock bench) and 122.4 mV as it is first released (recover bench). The release edge of its
+  thin-oxide driver is fast, and the turn-off of the shifter PMOS couples into the node. At
+  ss_cold the recover bench sees branch_a 100.2 mV above ground while the return pump lifts
+  the well. The lock at tt and ss_cold stays within 100 mV, at 98.2 and 85.8 mV.
 - In the pump benches the negative pump passes 100 mV in its open-circuit run on a 1 pF well
-  (162.7 mV at tt), in its start from 0 V at ff_hot (114.5 mV) and in its restart after 13 us
-  stopped (128.9 mV at ff_hot and 100.6 mV at tt, pump_neg bench of 2026-12-23 with the return
-  pump's clock load corrected after the CI run). The return pump passes it at tt (110.4 mV) when EN rises while
-  its clock already runs, which the macro does not do. Steady pumping, the stop at six phases,
-  pumping at -1.0 V and the parked pump stay within 100 mV at every corner and crossing.
+  (162.7 mV at tt, 155.6 mV at ff_hot) and in its restart after 13 us stopped (126.6 mV at
+  ff_hot). Which corners and crossings show the open-circuit figure follows the state that the
+  run starts from, which the bench leaves to the operating point. The return pump passes it
+  at tt (110.4 mV) when EN rises while its clock already runs, which the macro does not do.
+  Steady pumping, the stop at six phases, pumping at -1.0 V and the parked pump stay within
+  100 mV at every corner and crossing.
 - At the crossings of the specification's ranges the pump clock's rates leave their bands
   where the resistor corner is opposite to the MOS corner. The lock still settles within
   3.07 us at both of those crossings (doc/crossings.rst).
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- CI misses its run-time budget. It took 39.1 minutes on eight cores, its ngspice runs 237.1
-  minutes against 120, and the hold at ff_hot 15.3 minutes against 15 (doc/run_times.rst).
+- CI misses its run-time budget. Held to two cores it took 101.2 minutes against 75, and its
+  ngspice runs 185.5 minutes against 120. Every whole-circuit run is within 15 minutes
+  (doc/run_times.rst).

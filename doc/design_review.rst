@@ -273,11 +273,11 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - CI past its limit on two cores
      - The pumps and the pump clock rebuilt from hand-written devices, 190
        MOSFETs in place of 323, which took the lock at tt from 21.1 to
-       11.3 minutes. The budget is not met yet and stays listed as
-       lock_run_time.
-     - doc/run_times.rst, from the clean-clone CI run of the rebuild. The
-       run held to two cores was not made, so its time is an estimate from
-       the ngspice minutes of that run.
+       11.3 minutes, and seven levers on the benches of 2026-12-24. The
+       budget is not met yet and stays listed as lock_run_time.
+     - doc/run_times.rst, from the clean-clone CI run of commit 4eb91cc
+       held to two cores: 101.2 minutes, within CI's two hours, against
+       the budget of 75.
    * - V2
      - Halving the largest step moved the hold droop by more than the fixed
        digit that levers had been judged by.
@@ -287,7 +287,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - Hold runs at ff_hot at 100 and 50 ps and with the paced lever, and
        the pump bench's restart run at tt likewise, all on 2026-12-23
        (doc/run_times.rst). Both levers moved their figures further than
-       the halved step and were dropped.
+       the halved step and were dropped. The levers of 2026-12-24 were
+       judged the same way, each beside its halved step (doc/run_times.rst).
    * - P1
      - A cross-coupled bulk-switching pair leaves its well floating against
        kicks smaller than a threshold, and an n-well pulled below the
@@ -317,19 +318,22 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - pump_neg bench restart after 13 us stopped, with its state nodes
        printed, rows pump_neg_junctions_restart and pump_neg_restart_pulse
        at every corner and crossing. The restart's junction figure misses at
-       tt and ff_hot (100.6 and 128.9 mV) and is listed.
+       ff_hot (126.6 mV, CI run of commit 4eb91cc) and is listed.
    * - P4
      - A larger step in hold included the stop itself and once passed
        pulses through a stopped clock gate.
      - a lever that changes what the row measures
      - A larger step only once the pumps are parked and the divider is
        cleared, judged on runs that agree up to that point.
-     - Hold runs at ff_hot of 2026-12-23. The paced step moved the droop
-       and the well at EN fall further than halving the step, so the hold
-       bench keeps the 100 ps largest step.
+     - Hold runs at ff_hot of 2026-12-23 and 2026-12-24. Paced steps moved
+       the droop and the well at EN fall further than halving the step, or
+       made the run slower, so the hold bench keeps the 100 ps largest step.
+       Bypass of quiet devices moved the droop at ss_cold 17 times further
+       than halving the step did and was dropped too.
    * - P5
      - 150 ngspice-minutes on two cores leave no room for a slower host.
      - CI misses on a slower host
      - Budget of 75 minutes on two cores and 120 ngspice-minutes.
-     - The ngspice minutes of the clean-clone CI run in doc/run_times.rst.
-       Not met, and listed as lock_run_time.
+     - The clean-clone CI run of commit 4eb91cc held to two cores, in
+       doc/run_times.rst: 101.2 minutes and 185.5 ngspice minutes. Not
+       met, and listed as lock_run_time.

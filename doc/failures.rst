@@ -351,6 +351,36 @@ Rebuild of the negative pump on a changed structure
    ahead of the first pulse (attempts 1 and 7), so they were not tried. The
    rows stay listed.
 
+Kick of the park shifter on release
+   The whole circuit at ff_hot lifts park_gate 126 mV above VDD at 3.22 us
+   (lock bench). A lock deck at ff_hot run to 3.4 us on 2026-12-24 with the
+   shifter's nodes saved shows that it happens as the pump is released for
+   a window, not as it parks. park_switch_n rises from 0 to 1.89 V in about
+   0.5 ns, and park_gate, held at VDD by the shifter PMOS whose gate that
+   is, jumps to 2.004 V before the weak NMOS pulls it down. The rising edge
+   comes from a thin PMOS of minimum size, while the falling edge already
+   has a long NMOS for this reason, so the turn-off of the shifter PMOS
+   couples its overlap and channel charge into the 34 fF of the node. The
+   cure to try is a slow rising edge as well, which lets the PMOS carry the
+   coupled charge back to VDD while it still conducts, checked against the
+   release timing of attempts 1 and 7. It was not made in this issue, so
+   the rows stay listed.
+
+Open-circuit start that the bench leaves to the solver
+   The open-circuit run on a 1 pF well gave 172.8, 100.4 and 142.2 mV at
+   sf, fs and ff_hot_low_supply in the CI run of commit 381becb, and 92.3,
+   163.2 and 91.2 mV in the CI run of commit 4eb91cc, whose only change to
+   the pump bench is an isolated pacing node held at 0 V in that run. The
+   high figures come from the first transfer at about 125 ns, the low ones
+   from a later event. The run starts from an operating point that ngspice
+   finds from the state of the run before it, and which branch transfers
+   first follows from latches with two states, so the bench does not set
+   the state that it tests. Each pump bench figure that starts from an
+   operating point is exposed to this, as the restart deck of its own
+   showed (see "Run time on two cores after the rebuild"). The cure to try
+   is to start such runs from both states of the latches on purpose and
+   take the worse. Until then the pending rows cite the worst figure seen.
+
 Return pump
 -----------
 
@@ -527,6 +557,82 @@ Whole-circuit runs after the rebuild of the pumps
    pumps against 21.1 minutes before, on the same machine with up to four
    other runs beside it. Raising the largest step to 200 ps saved 5% of the
    steps and no time, so it was not kept.
+
+Run time on two cores after the rebuild
+   The CI run of commit 885e0cd took 237.1 ngspice minutes on eight cores
+   against the 120 of the budget. On 2026-12-24 a 1.5 us piece of the lock
+   deck at tt took 81.4 s alone on the machine, 35.6 s with the pumps and
+   the pump clock left out, and 28% of its time points were rejected.
+   Loosening abstol to 1e-10 A or vntol to 1e-5 V, or slowing the
+   controller's or its input bridge's delay to 100 ps, changed its Newton
+   iterations by under 2%, so the solver settings stayed. The pump bench at
+   tt took 269 s, 127 s of them in its 13 us restart run.
+
+   Each lever below was judged against the reference and a run with the
+   largest step halved, in runs of 2026-12-24.
+
+   1. Kept. The restart run takes a largest step of 2 ns, and a 3.3 GHz
+      sine on an isolated node holds the step near 100 ps until 1 us and
+      again from 13.3 us. At tt the restart junction figure, first pulse
+      and settled pulse were 100.61 mV, 11.88 ns and 8.49 ns at 100 ps,
+      99.15 mV, 11.84 ns and 8.47 ns at 50 ps, and 99.69 mV, 11.84 ns and
+      8.46 ns with the lever, in 66 s against 126 s. In the whole bench at
+      ff_hot they were 128.89, 125.82 and 126.55 mV. Without the sine the
+      same 2 ns step gave 244 mV and a settled pulse of 13.7 ns, a 1 GHz
+      sine gave 91.6 mV, gear integration at 1 ns gave a settled pulse of
+      8.87 ns, and a 300 ps step 8.82 ns. So the earlier failure of paced
+      steps (above) came from steps that grew while the pump moved, not
+      from the stop.
+   2. Dropped after the CI run of commit 4eb91cc. The hold bench bypassed
+      devices whose terminals did not move. At ff_hot and 85 C the droop
+      was 7.614 mV at 100 ps, 8.097 mV at 50 ps and 8.018 mV with bypass,
+      and the well at EN fall -0.4331, -0.5020 and -0.4297 V, where the
+      halved step locked at another count inside the dead band, and the
+      run took about a quarter less time. That CI run then gave 6.139 mV
+      at ss_cold against 5.076 mV without bypass (CI run of commit
+      381becb), and a halved step at ss_cold gave 5.136 mV, so bypass moved
+      the droop there 17 times further than the halved step did.
+   3. Dropped. The same sine in the hold bench made its lock phase slower
+      (584 s at 2.5 GHz and 355 s at 1 GHz against 288 s to the LOCK rise),
+      and a 250 ps largest step needed 563,666 Newton iterations to the
+      LOCK rise against 440,815.
+   4. Kept. The agreement bench ends its whole-circuit run at 6.9 us and
+      compares the two windows that end after 5 us, since the loop settles
+      within 4.1 us of EN at tt, and it bypasses quiet devices, since it
+      reads no junction peak. Its count error went from 0.219 (windows after
+      8 us, CI run of commit 381becb) to -0.374 and, with bypass and the
+      fewer block levels of item 6, -0.307 counts. The transistors' late
+      count stayed 120 and PCODE 129. A halved step without bypass gave
+      120 and 128, and moved the well 2.3 mV where bypass moved it 1.0 mV.
+   5. Kept. The model bench and the agreement bench share their block runs
+      at tt through build/blocks_cache, keyed by the deck and the contents
+      of every file that it includes, so the second bench reads the first
+      one's results.
+   6. Kept. The model's block runs take five ring levels in place of eight
+      and four pump levels in place of five. Every model row stays met at
+      tt, ss_cold and ff_hot, and the slow step moved from 1.97, 1.94 and
+      1.69 to 1.94, 1.90 and 1.65 counts.
+   7. Dropped. A 50 ps largest step in the start-up bench moved the ring
+      period at tt from 6.2221 ns to 6.2331 ns, where halving the step moved
+      it to 6.2204 ns. Bypass there moved the pump clock from 15.404 MHz to
+      15.487 MHz, where halving moved it by 0.0001 MHz, and saved no time.
+   8. Dropped without a run. Ending the recover bench at 6.9 us with late
+      windows after 5 us would put its late error at ss_cold at 2 counts,
+      the row's limit (windows of the CI run of commit 381becb).
+
+   The first shared block runs were not shared at all. The key hashed the
+   paths of the included files, which lie in each bench's own folder, and
+   the netlist's first line names the bench that wrote it, so the model
+   and agreement benches at tt made every run twice (signoff sim of both
+   at once, 2026-12-24). Fix: the key takes each included file by its
+   contents without its comment lines.
+
+   A deck of the pump bench that holds only the restart run gave the whole
+   bench's figure at tt but 121.1 mV against 128.9 mV at ff_hot. The runs
+   before it change the state that the restart run starts from. ngspice
+   starts each operating point from the last solution, and the pump's
+   latches have two states, which is the likely path, not traced further.
+   The restart lever was therefore judged on the whole bench at ff_hot.
 
 A controller bench loop too weak near its floor
    The first run of the stop_short case of the controller bench raised LIMIT

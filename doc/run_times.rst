@@ -2,58 +2,67 @@ Run times
 =========
 
 A whole-circuit bench runs the ring, both pumps, the pump clock, the buffers of the controller
-outputs and the controller in d_cosim in one ngspice process on one thread, with KLU as the
-solver. The ring's edges and the 100 ps largest step hold the time step to about 63 ps on
-average for the whole of each run (1.5 us of the lock at tt took 23,927 steps), and every
-device of the macro is evaluated at every step, so a run's time follows its simulated time
-and the number of devices, and grows when more runs than cores share the machine.
+outputs and the controller in d_cosim in one ngspice process on one thread. The ring's edges
+hold the time step to about 45 ps on average over the accepted and rejected time points (1.5
+us of the lock at tt took 33,132 time points and 128,818 Newton iterations on 2026-12-24), and
+every device of the macro is evaluated at every iteration, so a run's time follows its
+simulated time and the number of devices, and grows when more runs than cores share the
+machine. Device evaluation took 70% of that piece, and the solver 19%.
 
 Budget
 ------
 
-The table compares the run of `.ci/run` on a clean clone of commit 885e0cd on 2026-12-23, on
-the rebuilt pumps, with the budget of CI and with the run of commit c179ea1 before the rebuild.
-Both ran on the eight cores of this machine with an empty home folder. The run of commit
-885e0cd had the machine to itself.
+The table compares the run of `.ci/run` on a clean clone of commit 4eb91cc on 2026-12-24, held
+to two cores by `taskset -c 0,1` with an empty home folder, with the budget of CI and with the
+run of commit 885e0cd on 2026-12-23, which had all eight cores of the same machine. From 6 to
+19 minutes into the two-core run, two short ngspice runs of the lock deck at ff_hot ran one
+after the other on a third core.
 
-.. list-table:: Budget of CI against the runs of commits 885e0cd and c179ea1
+.. list-table:: Budget of CI against the runs of commits 4eb91cc and 885e0cd
    :header-rows: 1
 
    * - Item
      - Budget
-     - Run of commit 885e0cd
-     - Run of commit c179ea1
-   * - whole of `.ci/run` on two cores
-     - 75 min
-     - not run, about 119 min of ngspice alone
-     - not run
-   * - whole of `.ci/run` on eight cores
-     - 30 min
+     - Run of commit 4eb91cc, two cores
+     - Run of commit 885e0cd, eight cores
+   * - whole of `.ci/run`
+     - 75 min on two cores
+     - 101.2 min
      - 39.1 min
-     - 49.7 min
    * - ngspice minutes of every bench and fault
      - 120 min
+     - 185.5 min
      - 237.1 min
-     - 326.0 min
    * - longest whole-circuit run
      - 15 min
+     - 12.0 min (lock at ff_hot)
      - 15.3 min (hold at ff_hot)
-     - 27.5 min (lock at ff_hot)
    * - time-out over run, every bench
      - at least 4
+     - 5.9 at the least (ctrl_flow)
      - 4.8 at the least (pump_neg at tt)
-     - 5.5 at the least (lock at ff_hot)
 
-The whole-circuit runs of commit 885e0cd took 37.5 minutes for the three locks, 34.5 for the
-three holds, 32.2 for the three recovers and 21.1 for the agreement bench, 125.3 minutes in
-all, with the lock at ff_hot at 13.9 minutes. The negative pump's bench took 48.2 minutes at
-its three corners and five crossings, most of it in the 13.8 us restart run that the review
-asked for at every corner and crossing, and the model bench 23.2 minutes.
+The two-core run spent 0.3 minutes installing, building and running the unit tests, 19.7
+minutes on signoff/crossings.toml, 80.7 minutes on signoff/junwell.toml, of them 3.9 on its
+planted faults, and 0.5 minutes on signoff/ring.toml. Its whole-circuit runs took 33.2 minutes
+for the three locks, 28.5 for the three recovers, 23.0 for the three holds and 16.1 for the
+agreement bench, whose lock and block runs overlap. The negative pump's bench took 34.7
+minutes at its three corners and five crossings, and the model bench 10.6 minutes, because
+the agreement bench had made the block runs at tt that the model bench then read.
 
-The budget is not met, and signoff/pending keeps it as lock_run_time. On two cores the 237
-ngspice minutes alone come to about 119 minutes, past the 75-minute budget and CI's two-hour
-limit, so the run held to two cores was not made: it would not have finished within this
-session. The rebuild cut the ngspice minutes by 27% and the longest whole-circuit run by 44%.
+The hold runs of that CI run bypassed quiet devices, a lever that was dropped after it (third
+table below). From the quarter that it saved at ff_hot, the three holds without it take about
+8 ngspice minutes more, and the whole run about 4 minutes more. The hold bench of the later
+commits is the one of commit 381becb again. A run of it at ss_cold with `signoff sim` on
+2026-12-24 gave 5.076 mV, the figure of the CI run of commit 381becb. The whole of CI was not
+run again on those commits, since it takes longer than was left of the session.
+
+The budget is not met, and signoff/pending keeps it as lock_run_time. The run lands within
+CI's two-hour limit, but not on a host 1.6 times slower. The ngspice minutes of an eight-core
+run are inflated by the runs that share the machine, so the two columns compare only roughly.
+The levers of 2026-12-24 are in the third table below. What is left is mostly the 85
+minutes of the lock, recover and hold runs, whose cost follows the devices evaluated at each
+step.
 
 Where the time goes
 -------------------
@@ -65,6 +74,11 @@ the pumps and the pump clock took two thirds of it although they switch only ins
 Their kit cells (the delay cells, clock gates, flip-flops and gates that ordered the switches
 and divided the clock) held 232 of their 323 MOSFETs. The rebuild replaced every one of them by
 hand-written devices.
+
+The same piece on the rebuilt pumps took 81.4 s on 2026-12-24, and 35.6 s with the pumps and
+the pump clock left out, so they still take 56% of a whole-circuit run with 190 of its 338
+MOSFETs. The others are the extracted ring's 102, of which 24 are the layout's dummy devices,
+the 42 of the seven kit buffers of the controller outputs and the ring buffer's 4.
 
 .. list-table:: MOSFETs of each block before and after the rebuild
    :header-rows: 1
@@ -180,10 +194,106 @@ as good as its time step, and the recover bench keeps its stop time.
      - 22,785; 161 s
      - no
 
-Halving the step moved the hold droop at ff_hot by 0.06 mV, far less than the 0.6 mV that the
-review found on the pumps before the rebuild, so the droop of the rebuilt pumps is good to
-about a tenth of a millivolt. The levers left are fewer devices still in the negative pump, the
-largest block at 89 MOSFETs, and fewer whole-circuit runs started at once.
+In those runs halving the step moved the hold droop at ff_hot by 0.06 mV. A rerun on
+2026-12-24 (third table) moved it by 0.48 mV, because the halved step locked at another count
+inside the dead band, so the droop as the bench takes it is good to about half a millivolt, as
+the review found before the rebuild.
+
+The third table holds the levers of 2026-12-24, each beside its reference and a run with the
+largest step halved, all single runs of decks written by `signoff sim` for commit 381becb. A
+restart run of its own gives the whole bench's figure at tt but not at ff_hot (121.1 against
+128.9 mV), since the runs before it change the state that it starts from, so the ff_hot column
+comes from the whole bench.
+
+.. list-table:: Levers of 2026-12-24
+   :header-rows: 1
+
+   * - Lever
+     - Figure
+     - Reference, 100 ps
+     - Halved step, 50 ps
+     - Lever
+     - Kept
+   * - pump_neg restart run: largest step 2 ns and a 3.3 GHz sine on an isolated node until
+       1 us and again from 13.3 us, at tt
+     - restart junction; first pulse; settled pulse; run time
+     - 100.61 mV; 11.88 ns; 8.49 ns; 126 s
+     - 99.15 mV; 11.84 ns; 8.47 ns; 244 s
+     - 99.69 mV; 11.84 ns; 8.46 ns; 66 s
+     - yes
+   * - the same, whole pump bench at ff_hot
+     - restart junction; first pulse; settled pulse
+     - 128.89 mV; 11.39 ns; 8.81 ns (CI run of commit 381becb)
+     - 125.82 mV; 11.33 ns; 8.73 ns
+     - 126.55 mV; 11.36 ns; 8.78 ns
+     - yes
+   * - the same step with no sine, trapezoidal; with gear integration; a 300 ps step
+     - restart junction; settled pulse at tt
+     - 100.61 mV; 8.49 ns
+     - 99.15 mV; 8.47 ns
+     - 244.3 mV, 13.72 ns; 96.68 mV, 8.87 ns; 100.15 mV, 8.82 ns
+     - no
+   * - hold bench bypasses devices whose terminals did not move, at ff_hot and 85 C
+     - droop; well at EN fall; run time
+     - 7.614 mV; -0.4331 V; 589 s
+     - 8.097 mV; -0.5020 V; 658 s
+     - 8.018 mV; -0.4297 V; 432 s
+     - yes, then no
+   * - the same at ss_cold and 85 C
+     - droop; well at EN fall
+     - 5.076 mV; -0.3904 V (CI run of commit 381becb)
+     - 5.136 mV; -0.3904 V
+     - 6.139 mV; -0.3903 V (CI run of commit 4eb91cc)
+     - no
+   * - hold bench: largest step 2 ns and a sine of 2.5 or 1 GHz until 1 us after EN falls
+     - run time to the LOCK rise
+     - 288 s
+     - 247 s
+     - 584 s; 355 s
+     - no
+   * - hold bench: largest step 250 ps
+     - Newton iterations to the LOCK rise
+     - 440,815
+     - 405,791
+     - 563,666
+     - no
+   * - start-up bench: largest step 50 ps in place of 20 ps, at tt (halved step 10 ps)
+     - ring period; ring start; pump clock start
+     - 6.2221 ns; 12.567 ns; 78.809 ns (20 ps)
+     - 6.2204 ns; 12.563 ns; 78.806 ns (10 ps)
+     - 6.2331 ns; 12.590 ns; 78.815 ns
+     - no
+   * - start-up bench bypasses quiet devices, at tt
+     - pump clock; first period error; run time
+     - 15.404 MHz; -1.758%; 59 s (20 ps)
+     - 15.404 MHz; -1.759% (10 ps)
+     - 15.487 MHz; -1.481%; 56 s
+     - no
+   * - agreement bench ends its lock at 6.9 us, compares the windows that end after 5 us, and
+       bypasses quiet devices; the model's block runs take five ring levels and four pump
+       levels
+     - count error; transistors' late count; PCODE
+     - 0.219; 120; 129 (windows after 8 us, CI run of commit 381becb)
+     - not run
+     - -0.307; 120; 129
+     - yes
+   * - the agreement's 6.9 us lock with and without bypass, at tt
+     - transistors' late count; PCODE; well at the end
+     - 120; 129; -0.3706 V (without bypass)
+     - 120; 128; -0.3682 V (without bypass)
+     - 120; 129; -0.3696 V (CI run of commit 4eb91cc)
+     - yes
+
+The hold bench's bypass was judged at ff_hot alone before the two-core CI run, and that run
+showed the move at ss_cold, so it was dropped after the run.
+
+The agreement row is judged against its own limit of 2 counts and the transistors' figures.
+Bypass left its late count and PCODE where they were and moved the well by 1.0 mV, where
+halving the step moved PCODE by one count and the well by 2.3 mV. The model's rows
+with fewer block levels are in doc/failures.rst ("Run time on two cores after the rebuild").
+The model bench and the agreement bench also share their block runs at tt through
+build/blocks_cache, so the second of the two reads the first one's results. Each bench's own
+folder then holds a cache.log in place of the run.
 
 Runs of the sign-off
 --------------------

@@ -79,7 +79,7 @@ runs that cover them, and doc/failures.rst each design failure with its cause an
 | hold: droop in 10 us at 85 C | at most 20 mV | 5.5 mV | 5.1 mV | 7.5 mV | met |
 | ring start-up | at most 50 ns | 12.6 ns | 15.5 ns | 10.3 ns | met |
 | pump clock start-up | at most 200 ns | 78.8 ns | 84.5 ns | 85.6 ns | met |
-| agreement: model minus transistors, late count | within 2 counts at tt | 0.22 |  |  | met |
+| agreement: model minus transistors, late count | within 2 counts at tt | -0.31 |  |  | met |
 | model: worst late error of 1000 draws | at most 2 counts | 2 | 2 | 2 | met |
 | controller bench: failures of 628 checks | 0, at least 100 checks | 0 |  |  | met |
 | reset test: unknown output bits of 12,749 | 0, at least 10 checked | 0 |  |  | met |
@@ -91,9 +91,10 @@ runs that cover them, and doc/failures.rst each design failure with its cause an
 
 The controller's rows run once and stand in the tt column, and the flow's slack is the worst
 over its slow and fast corners. Every figure above comes from the run of `.ci/run` on a clean
-clone of commit 885e0cd on 2026-12-23, with the drawn ring's extracted netlist and the other blocks as
-schematics with estimated wire loads. signoff/pending lists every row and part that is not
-met, with its reason.
+clone of commit 4eb91cc on 2026-12-24, held to two cores, with the drawn ring's extracted netlist and the other blocks as
+schematics with estimated wire loads, except the hold row, which comes from the CI run of
+commit 381becb because the later run's hold bench used a lever that was dropped after it
+(doc/run_times.rst). signoff/pending lists every row and part that is not met, with its reason.
 
 The replica ring is drawn by layout/ring.py and passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS.
@@ -137,11 +138,9 @@ doc/lock_tt.png:
 make lock-plot
 ```
 
-The lock at tt took 11.3 minutes of ngspice on one thread in a run of `signoff sim` on
-2026-12-23 on the rebuilt pumps, against 21.1 minutes before their rebuild on the same machine.
-Earlier, on the pumps before their rebuild, the whole command took 17.2 minutes on a fresh clone
-of commit 9eb4add with an empty home folder. The plot is drawn and every row is printed even when a row of the lock
-bench misses.
+The lock at tt took 11.2 minutes of ngspice on one thread in the CI run of commit 4eb91cc,
+held to two cores. The plot is drawn and every row is printed even when a row of the lock bench
+misses.
 
 To build the controller and the ring layout, run the tests and run the sign-off on every
 configuration in signoff/, then print the open items:
@@ -171,4 +170,6 @@ make test
 | signoff/ring.toml | DRC, LVS and the drop of the drawn ring alone |
 | signoff/crossings.toml | the block benches at the crossings of the specification's ranges |
 
-`.ci/run` installs what the tests need and runs `make test` from a clean tree.
+`.ci/run` installs what the tests need and runs `make test` from a clean tree. Held to two
+cores on a clean clone of commit 4eb91cc it took 101.2 minutes, past the project's budget of 75
+minutes and within CI's two hours (doc/run_times.rst).
