@@ -24,8 +24,8 @@ xbuffer2 drive2 0 0 vdd vdd rate2 sky130_fd_sc_hd__buf_2
 xdut rate2 rate1 rate0 out vdd_block 0 pump_clk
 
 * Load with both pump clock inputs and wire
-xpump_down out vdd 0 0 vdd vdd clock_down sky130_fd_sc_hd__nand2_1
-xpump_up out 0 0 0 vdd vdd clock_up sky130_fd_sc_hd__nand2_1
+cnegative_clock out 0 3f ; estimated clock input of the negative pump, 0.38 um2 of thin gate
+creturn_clock out 0 16f ; estimated clock input of the return pump, 2.3 um2 of thin gate
 cwire out 0 5f
 
 * Pass the switching threshold to the control block

@@ -28,7 +28,7 @@ xrate2 fast_in 0 0 vdd vdd rate2 sky130_fd_sc_hd__buf_2
 * Run the real pump clock
 * The return pump's clock input is an estimate, and the wire is the macro's.
 xpump_clk rate2 rate1 rate0 clock_real vdd 0 pump_clk
-creturn_clock clock_real 0 15f ; estimated clock input of the return pump, 2.1 um2 of thin gate
+creturn_clock clock_real 0 16f ; estimated clock input of the return pump, 2.3 um2 of thin gate
 cw_clock_real clock_real 0 10f
 
 * Select the clock of each run through a kit multiplexer

@@ -82,10 +82,13 @@ let step_charge = 0
 let overlap_charge = 0
 
 * Measure the step per cycle at three well levels at 50 MHz
-* Each step is taken over six cycles and given in percent of the start level. Every junction
-* of the block is watched: p+ nodes in n-wells on VSS forward-bias above 0 V, p+ nodes of
-* the transfer switches above their switched n-wells, those n-wells and the coupled drives
-* below 0 V, and n+ nodes in the p-well below VBB. The overlap is the charge that flows from VSS
+* Each step is taken over five cycles from the second rising clock edge and given in percent
+* of the start level. The pump's first pulse follows the first falling edge, because the
+* enable is latched, so the first cycle of the clock is not counted. The junctions of the
+* switches, their gates and wells are watched: p+ nodes in n-wells on VSS forward-bias above
+* 0 V, p+ nodes of the transfer switches above their switched n-wells, those n-wells and the
+* coupled drives below 0 V, and n+ nodes in the p-well below VBB. The internal nodes of the
+* ordering logic are not watched yet. The overlap is the charge that flows from VSS
 * into VBB through the restore and the transfer switch of one branch at once. The kit's model
 * gives each switch's drain current as a magnitude, so its direction is taken from the
 * terminal voltages.
@@ -96,9 +99,9 @@ foreach tag 005 045 100
   tran 50p 230n 0 100p
   let step_first = -1
   let step_last = -1
-  meas tran step_first find v(vbb) at=105n
+  meas tran step_first find v(vbb) at=125n
   meas tran step_last find v(vbb) at=225n
-  let step_pct = (step_last - step_first)/6/abs(step_first)*100
+  let step_pct = (step_last - step_first)/5/abs(step_first)*100
   echo "step_{$tag}_pct = $&step_pct"
   let above_ground = max(max(max(v(xdut.share_a), v(xdut.share_b)), max(v(xdut.gate_pa), v(xdut.gate_pb))), max(v(xdut.gate_ta), v(xdut.gate_tb)))
   let above_well = max(max(v(xdut.share_a) - v(xdut.nwell_a), v(xdut.share_b) - v(xdut.nwell_b)), v(vbb) - min(v(xdut.nwell_a), v(xdut.nwell_b)))
@@ -112,9 +115,9 @@ foreach tag 005 045 100
   let restore_b = @m.xdut.xswitch_pb.msky130_fd_pr__pfet_g5v0d10v5[id]*(v(xdut.share_b) lt 0)
   let transfer_b = @m.xdut.xswitch_tb.msky130_fd_pr__pfet_g5v0d10v5[id]*(v(xdut.share_b) gt v(vbb))
   let both = max(min(restore_a, transfer_a), 0) + max(min(restore_b, transfer_b), 0)
-  meas tran overlap_run integ both from=105n to=225n
-  let overlap_charge = overlap_run/6
-  let step_charge = 20p*abs(step_last - step_first)/6
+  meas tran overlap_run integ both from=125n to=225n
+  let overlap_charge = overlap_run/5
+  let step_charge = 20p*abs(step_last - step_first)/5
   let overlap_fc_run = overlap_charge*1e15
   let overlap_pct_run = overlap_charge/step_charge*100
   echo "pump_ret: overlap $&overlap_fc_run fC, $&overlap_pct_run % of the step"
@@ -122,7 +125,7 @@ foreach tag 005 045 100
   let overlap_pct_worst = max(overlap_pct_worst, overlap_pct_run)
   if $tag eq 045
     let block_power = v(vdd_block)*i(vsense)
-    meas tran supply_power avg block_power from=105n to=225n
+    meas tran supply_power avg block_power from=125n to=225n
     let power_uw = supply_power*1e6
     echo "power_uw = $&power_uw"
   end
@@ -130,9 +133,11 @@ end
 
 * Measure the step with the real pump clock at each rate
 * The clock starts from rate 0 well ahead of EN, and the step is read between rising edges
-* of the pump's clock pin from the second one on, so each figure counts whole cycles of that
-* rate. The runs hold five, four and two cycles at rates 111, 011 and 001, with room for a
-* clock 25% slow.
+* of the pump's clock pin from the third one on, so each figure counts whole cycles of that
+* rate. The latched enable starts the pump on the first falling edge, and its first whole
+* cycle, which steps up to 14% more than the later ones, ends at the third rising edge.
+* The runs hold five, four and two cycles at rates 111, 011 and 001, with room for a clock
+* 25% slow.
 alter vselect dc=$&supply_level
 alter @vslow[pwl] = [ 0 0 10n 0 10.2n $&supply_level ]
 foreach rate 111 011 001
@@ -140,17 +145,17 @@ foreach rate 111 011 001
     alter @vmiddle[pwl] = [ 0 0 10n 0 10.2n $&supply_level ]
     alter @vfast[pwl] = [ 0 0 10n 0 10.2n $&supply_level ]
     let cycles = 5
-    set run_end = 290n
+    set run_end = 320n
   end
   if $rate eq 011
     alter @vfast[pwl] = [ 0 0 1u 0 ]
     let cycles = 4
-    set run_end = 350n
+    set run_end = 400n
   end
   if $rate eq 001
     alter @vmiddle[pwl] = [ 0 0 1u 0 ]
     let cycles = 2
-    set run_end = 450n
+    set run_end = 600n
   end
   foreach tag 005 100
     let level = -$tag/100
@@ -159,8 +164,8 @@ foreach rate 111 011 001
     tran 50p $run_end 0 100p
     let from_time = -1
     let to_time = -1
-    let end_rise = cycles + 2
-    meas tran from_time when v(clk)=half_supply rise=2 td=100n
+    let end_rise = cycles + 3
+    meas tran from_time when v(clk)=half_supply rise=3 td=100n
     meas tran to_time when v(clk)=half_supply rise=$&end_rise td=100n
     let step_pct = 0
     if from_time > 0

@@ -466,8 +466,8 @@ its restore switches are thin-oxide PMOS in an n-well on VSS with their gates co
 ground, which conduct well at ss and -40 C. Weak long devices ramp each flying capacitor's
 bottom plate, and strong stacks hold that plate at its rail while a switch edge passes, so a
 gate kick lands on the whole flying capacitor. Two latches pass only whole clock pulses, and
-about 100 ns after its last pulse the pump parks with every switch open and its n+ nodes tied
-to VBB. It has 89 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.37 and -1.43 V at tt, ss_cold
+about 100 ns after its last pulse the pump parks with every switch open, its n+ nodes tied
+to VBB and its restored branch tied to ground. It has 91 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.37 and -1.43 V at tt, ss_cold
 and ff_hot, and it moves the well by 5.3, 5.7 and 4.8 mV a cycle at -0.45 V (pump_neg bench,
 CI run of commit 4eb91cc).
 
@@ -476,7 +476,9 @@ can't lift the well above ground. Each transfer switch sits in an n-well of its 
 driven to VDD while its branch restores, so the idle switch stays off at every well level and
 each rate moves the well by the same share of its level. The return pump also holds the zero
 clamp, which pulls the well from -1.0 V to within 10 mV of ground in 189 to 195 ns (pump_ret
-bench, CI run of commit 4eb91cc). It has 37 MOSFETs and no kit cell.
+bench, CI run of commit 4eb91cc). Two latches pass the enable only just after a falling clock
+edge, so the pump starts with a whole pulse even against a running clock. It has 54 MOSFETs
+and no kit cell.
 
 Controller
 ----------

@@ -363,23 +363,75 @@ Kick of the park shifter on release
    couples its overlap and channel charge into the 34 fF of the node. The
    cure to try is a slow rising edge as well, which lets the PMOS carry the
    coupled charge back to VDD while it still conducts, checked against the
-   release timing of attempts 1 and 7. It was not made in this issue, so
-   the rows stay listed.
+   release timing of attempts 1 and 7.
 
-Open-circuit start that the bench leaves to the solver
+   Fix: the PMOS that raises park_switch_n is now as long as the NMOS that
+   lowers it (L = 1 um). The same lock deck at ff_hot to 3.4 us on
+   2026-12-24 gave 126.1 mV on park_gate with L = 0.15 um, 106.5 mV with
+   L = 0.5 um and 47.8 mV with L = 1 um. The worst node of that deck is then
+   branch_b, 107.6 mV above ground at 1.42 us, as the pump is first released
+   from VBB = 0, which the shorter PMOS had hidden (106.5 mV there before).
+   That is the structural cause of a well at 0 V, where the branch's two
+   rails coincide, so lock_junctions and recover_junctions stay listed.
+
+Parked branch lifted by a rising well
+   The recover bench at ss_cold gave 100.2 mV in the CI run of commit
+   4eb91cc, from branch_a of the negative pump 100.2 mV above ground at
+   5.96 us, while the return pump lifted the well. The parked pump left
+   branch_a floating at ground on its flying capacitor, and the rising well
+   pulled it up through the junction and overlap of its transfer switch.
+   Fix: a fourth weak park NMOS in the well, keyed like the others, ties
+   branch_a to VSS while the pump is parked and is off with its gate at VBB
+   while the pump runs. The recover bench at ss_cold on 2026-12-24 then gave
+   85.1 mV, from branch_b at the first release from VBB = 0 (1.45 us).
+
+Open-circuit start that the bench left to the solver
    The open-circuit run on a 1 pF well gave 172.8, 100.4 and 142.2 mV at
    sf, fs and ff_hot_low_supply in the CI run of commit 381becb, and 92.3,
    163.2 and 91.2 mV in the CI run of commit 4eb91cc, whose only change to
    the pump bench is an isolated pacing node held at 0 V in that run. The
    high figures come from the first transfer at about 125 ns, the low ones
-   from a later event. The run starts from an operating point that ngspice
-   finds from the state of the run before it, and which branch transfers
-   first follows from latches with two states, so the bench does not set
-   the state that it tests. Each pump bench figure that starts from an
-   operating point is exposed to this, as the restart deck of its own
-   showed (see "Run time on two cores after the rebuild"). The cure to try
-   is to start such runs from both states of the latches on purpose and
-   take the worse. Until then the pending rows cite the worst figure seen.
+   from a later event. The cause lay in the pump, not in the bench. The arm
+   latch was reset only by a high clock phase, and the pump clock stops
+   low, so with EN low its state rested on the operating point, and so did
+   whether the first pulse came one phase early. Fix: EN low resets the arm
+   latch at once through a small PMOS. Every run then starts from the reset
+   state, and the open-circuit run gave 162.8, 177.4 and 155.9 mV at tt,
+   ss_cold and ff_hot and 142.3 to 169.1 mV at the five crossings (pump
+   bench, 2026-12-24), now the same on every run.
+
+Release of the park shifter on a small well
+   A deck of that open-circuit run at tt, run to 300 ns on 2026-12-24 with
+   the shifter's currents saved, traced the 162.8 mV. As the pump is
+   released, VBB on the 1 pF well rises from -1.000 to -0.821 V before any
+   switch moves, and gate_na, gate_nb and branch_b, which the 100 kohm park
+   switches hold at VBB, lag it and are let go as park_gate falls, up to
+   163 mV below the well. The shifter puts about 180 fC into the well. Its
+   NMOS discharges park_gate, with the 32 fF hold capacitor to VSS, into
+   VBB (about 90 fC), and while park_gate_n rises its NMOS still conducts
+   from VDD into VBB (73 fC). Three changes were tried in the same deck.
+
+   1. The hold capacitor of park_gate returned to VBB, so that its charge
+      circulates through the shifter NMOS and not into the well. The well
+      then rose 93 mV and the worst node was 103.9 mV below it.
+   2. Break-before-make inputs for the shifter, from two cross-coupled NAND
+      gates, so that the PMOS on park_gate turns off before the other side
+      turns on. The figure stayed at 103.9 mV, because the charge comes from
+      the other side's NMOS, so it was dropped.
+   3. The capacitor of the first change and park switches of L = 1 um in
+      place of 2 um, about 50 kohm, which follow the step until they open.
+      The first 300 ns gave 82.6 mV, and 50.5 mV with L = 0.5 um.
+
+   The third is kept. With it the pump bench on 2026-12-24 met every
+   junction row at tt and ss_cold and at the five crossings. Its start-up
+   and open-circuit figure (fwd_mv) was 95.1 and 86.2 mV at tt and ss_cold
+   and 81.6 to 91.4 mV at the crossings, the restart after 13 us 76.7 to
+   96.5 mV at the three corners and 79.4 to 92.3 mV at the crossings, and the
+   parked pump 7.4 to 15.0 mV. At ff_hot the start from 0 V still gives 103.0 mV
+   at 137 ns, where branch_b floats at VBB = 0 between its restore switch
+   opening and its transfer switch closing, and both gate edges kick it up.
+   That is the structural cause of a well at 0 V, where the branch's two
+   rails coincide, and pump_neg_junctions stays listed at ff_hot.
 
 Return pump
 -----------
@@ -485,10 +537,31 @@ Start of the return pump against a running clock
    rebuild. gate_pb and gate_ta rise 110 and 107 mV above ground 2 ns after
    EN rises at rate 111, while the clock already runs (a probe run of the
    bench's rate-111 start at tt, 2026-12-23). EN lands in a phase that cuts
-   the first drive pulse short. Not mended, and pump_ret_junctions is
-   listed. In the macro the controller raises the rate code and the enable
-   on one edge, so the pump clock starts with the enable. A latched enable
-   that passes only whole pulses, as in the negative pump, is the next step.
+   the first drive pulse short. A probe of 2026-12-24 traced it. The EN
+   filter's 3.5 ns ramp is only about 0.9 V when the clock falls, so drive
+   b's NMOS stack pulls weakly while its EN PMOS still conducts, and the
+   rising clock_n kicks drive_pb to 1.917 V, which couples into gate_pb and
+   gate_ta while gate_pb floats.
+
+   Fix: the filter gave way to two latches, as in the negative pump. The
+   arm latch is written while the clock is high and cleared at once by EN
+   low, and the enable latch is written while the clock is low, so the
+   enable changes only just after a falling edge and is settled before the
+   rising edge that starts drive a. Its slow rise (L = 1 um PMOS, 3 to 5 ns)
+   starts the first pulse of drive b. The first cut had a fast output edge
+   and gave 107.8 mV at tt, because the enable's own 0.2 ns rise kicked
+   drive_pb to 1.954 V. With the slow rise the pump bench on 2026-12-24 gave
+   67.5, 70.1 and 67.2 mV at tt, ss_cold and ff_hot and 62.9 to 74.0 mV at
+   the five crossings, with every step between 1.016 and 1.576% and the
+   clamp in 175 to 220 ns. The pump now starts half a clock later, so the
+   bench reads each step from one cycle later. The first whole cycle steps
+   up to 14% more than the later ones in the old and the new block alike.
+   The block has 54 MOSFETs in place of 37 and no resistor.
+
+   EN falling while the clock is low still ends that pulse of drive b
+   early, because with the clock at rest no level can tell that case from a
+   stopped pump. Scratch runs that stopped the pump at six phases at
+   -0.5 V gave at most 79 mV (ff_hot), with drive_pb at -71 mV.
 
 Benches
 -------
@@ -677,6 +750,16 @@ Return pump clock load in the pump bench
    restart figure from 96.4 to 100.6 mV at tt and from 120.4 to 128.9 mV at
    ff_hot, and the junction figure at ff_hot_low_supply from 91.2 to
    142.2 mV. Every row that was met stayed met, and the misses stay listed.
+
+Pump clock loaded by the old pumps' clock gates
+   The pump clock, pump clock mismatch and start-up benches still loaded
+   the pump clock with two kit nand2 inputs, the clock gates of the pumps
+   before their rebuild. The rebuilt pumps' clock inputs are about 0.38 and
+   2.3 um2 of thin gate. Fix: 3 fF and 16 fF estimates in their place, and
+   16 fF in the negative pump bench, whose return pump latch added about
+   0.2 um2. The pump clock's power at ff_hot rose from 46.37 to 49.15 uW
+   against the row's 50 uW, and the frequencies moved by under 0.1 MHz
+   (signoff sim runs of 2026-12-24).
 
 Hold-phase figures lost between runs
    The first run of the hold-phase deck printed empty stop times and droops

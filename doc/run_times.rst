@@ -78,7 +78,9 @@ hand-written devices.
 The same piece on the rebuilt pumps took 81.4 s on 2026-12-24, and 35.6 s with the pumps and
 the pump clock left out, so they still take 56% of a whole-circuit run with 190 of its 338
 MOSFETs. The others are the extracted ring's 102, of which 24 are the layout's dummy devices,
-the 42 of the seven kit buffers of the controller outputs and the ring buffer's 4.
+the 42 of the seven kit buffers of the controller outputs and the ring buffer's 4. Since that
+piece the negative pump gained an arm reset and a fourth park switch, and the return pump a
+latched enable in place of its RC filter, so the table counts 209.
 
 .. list-table:: MOSFETs of each block before and after the rebuild
    :header-rows: 1
@@ -91,7 +93,7 @@ the 42 of the seven kit buffers of the controller outputs and the ring buffer's 
    * - negative pump
      - 153
      - 124
-     - 89
+     - 91
      - 0
    * - pump clock
      - 113
@@ -101,12 +103,12 @@ the 42 of the seven kit buffers of the controller outputs and the ring buffer's 
    * - return pump
      - 57
      - 40
-     - 37
+     - 54
      - 0
    * - the three together
      - 323
      - 232
-     - 190
+     - 209
      - 0
 
 The lock at tt took 21.1 minutes before the rebuild and 11.3 minutes after it, both runs of

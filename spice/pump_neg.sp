@@ -5,7 +5,9 @@
 * Arm the enable while the clock is high
 * Two latches in turn make the first pulse start a whole low phase after the enable is
 * latched, so the park switches that it releases are open before any switch gate moves. A
-* clocked inverter writes each latch and a weak keeper holds it.
+* clocked inverter writes each latch and a weak keeper holds it. EN low also resets the arm
+* at once, because the pump clock stops low and would otherwise leave the arm's state to the
+* operating point.
 xclock_n_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the NMOS, equal edges
 xclock_n_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xarm_pc arm_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
@@ -16,6 +18,7 @@ xarmed_p armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xarmed_n armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm_keep_p armed_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
 xarm_keep_n armed_n armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xarm_reset armed_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper, agrees with the writer
 xarm_hold armed_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps clock kicks within the rails
 
 * Latch the armed enable while the clock is low
@@ -58,7 +61,7 @@ xrelease_pp release_top park_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1
 xrelease_pe park_switch enable_latched release_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrelease_ns park_switch park_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xrelease_ne park_switch enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrelease_n_p park_switch_n park_switch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum, equal edges
+xrelease_n_p park_switch_n park_switch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long, a slow release keeps the shifter kick small
 xrelease_n_n park_switch_n park_switch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
 
 * Order the switches by cross-coupled gates
@@ -165,17 +168,22 @@ xshift_nn park_gate_n park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 
 
 * Hold the shifter outputs against gate kicks
 * Without these the park edge lifts park_gate_n 250 mV above VDD through the gate of the PMOS
-* beside it.
-xshift_c park_gate vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against about 2 fF of overlap
+* beside it. The capacitor of park_gate returns to VBB, because park_gate is discharged into
+* the well as the pump is released, and a capacitor to VSS put its 90 fC into the well there.
+xshift_c park_gate vbb sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against about 2 fF of overlap
 xshift_cn park_gate_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Park the stopped pump on the well
 * The pump stops after a falling clock edge with all four switches open, branch_b on the well
 * and branch_a at ground. Weak switches then tie branch_b and both transfer gates to VBB, so
-* that no n+ node is left below a well that rises.
-xpark_b branch_b park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 100 kohm, follows 3 mV/ns
-xpark_na gate_na park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpark_nb gate_nb park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* that no n+ node is left below a well that rises, and hold branch_a at ground, where a rising
+* well would otherwise lift it through the transfer switch's junction. The shifter moves
+* about 70 fC into the well as it releases, and the parked nodes must follow that step
+* until their switches open.
+xpark_b branch_b park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 50 kohm, follows the release step
+xpark_a branch_a park_gate vss vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as park_b, off with its gate at VBB while pumping
+xpark_na gate_na park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_nb gate_nb park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Add wire loads
 cw_clock_n clock_n vss 1f ; estimated wire
@@ -221,7 +229,7 @@ cw_gate_pa gate_pa vss 2f ; estimated wire
 cw_gate_pb gate_pb vss 2f ; estimated wire
 cw_gate_na gate_na vss 2f ; estimated wire
 cw_gate_nb gate_nb vss 2f ; estimated wire
-cw_park_gate park_gate vss 2f ; estimated wire to three park gates
+cw_park_gate park_gate vss 2f ; estimated wire to four park gates
 cw_park_gate_n park_gate_n vss 1f ; estimated wire
 
 * Model the isolated p-well

@@ -7,17 +7,50 @@ xclock_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.2
 xclock_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_clock_n clock_n vss 1f ; estimated wire
 
-* Soften the EN edge
-* The controller's fast EN edge kicks both drives through the gates of the stacks, and the
-* coupled restore gates with them, above ground. About 3.5 ns of RC takes most of it.
-xenable_filter en enable vss sky130_fd_pr__res_high_po w=0.35 l=150 ; about 140 kohm into 25 fF of gates
+* Arm the enable while the clock is high
+* A clocked inverter writes each latch and a weak keeper holds it. EN low also clears the arm
+* in either phase, so that the stopped pump holds no state that a level does not set, even
+* with the clock at rest. EN falling while the clock is low therefore ends that pulse of drive
+* b early, on the enable's falling edge.
+xarm_pc arm_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
+xarm_pe armed_n en arm_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xarm_ne armed_n en arm_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
+xarm_nc arm_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_clear armed_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
+xarmed_p armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives a keeper and a writer
+xarmed_n armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_keep_p armed_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xarm_keep_n armed_n armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer and the clear win
+cw_arm_p arm_p vss 0.5f ; estimated wire
+cw_arm_n arm_n vss 0.5f ; estimated wire
+cw_armed_n armed_n vss 1f ; estimated wire
+cw_armed armed vss 1f ; estimated wire
+
+* Latch the armed enable while the clock is low
+* The enable changes only just after a falling clock edge, so it is settled before the rising
+* edge that starts drive a. Its rise starts the first pulse of drive b, which has no drive a
+* pulse to wait for, and its fall ends within a nanosecond, before drive a has risen far
+* enough to start drive b. Each drive thus passes only whole pulses, except for the stop
+* above.
+xwrite_pc write_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
+xwrite_pe enable_n armed write_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwrite_ne enable_n armed write_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
+xwrite_nc write_n clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenable_p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, 3 to 5 ns into 25 fF of stack gates, a 0.2 ns edge kicked drive b 150 mV above VDD
+xenable_n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, falls within a nanosecond, and ends a cut pulse of drive b within 75 mV of ground
+xkeep_p enable_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xkeep_n enable_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+cw_write_p write_p vss 0.5f ; estimated wire
+cw_write_n write_n vss 0.5f ; estimated wire
+cw_enable_n enable_n vss 1f ; estimated wire
+cw_enable enable vss 3f ; estimated wire to four stack gates
 
 * Gate the clock into both drives
-* A drive is low while its phase of the clock is high, EN is high and the other drive has been
-* high for one delay. EN low holds both drives high, so every switch is open while the pump is
-* stopped and no node holds a state. Drive a closes restore switch a and transfer switch b,
-* drive b closes restore switch b and transfer switch a. The EN PMOS holds a stopped drive
-* against the edges of a clock that runs on for the negative pump.
+* A drive is low while its phase of the clock is high, the enable is high and the other drive
+* has been high for one delay. A low enable holds both drives high, so every switch is open
+* while the pump is stopped. Drive a closes restore switch a and transfer switch b, drive b
+* closes restore switch b and transfer switch a. The enable PMOS holds a stopped drive against
+* the edges of a clock that runs on for the negative pump.
 xdrive_a1 drive_pa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; rises in about 1.3 ns into 110 fF
 xdrive_a2 drive_pa enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xdrive_a3 drive_pa late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
