@@ -14,7 +14,7 @@ buffers are simulated as schematics with estimated wire loads. The controller is
 SystemVerilog. In the whole-circuit benches it runs in ngspice through d_cosim and Icarus
 Verilog, and it is taken through the kit's OpenROAD flow on its own. Each table says which
 netlist and which run its figures come from. "The CI run" is the run of `.ci/run` on a clean
-clone of commit 4eb91cc on 2026-12-24, held to two cores, which ran `signoff run` on every
+clone of commit 2941465 on 2026-12-24, held to two cores, which ran `signoff run` on every
 configuration in signoff/ on the rebuilt pumps and pump clock.
 
 Block diagram
@@ -155,22 +155,21 @@ runs its 2 clearing periods and tracking resumes without a new PCODE. The pump o
 window and of the first window after resume is chosen from the last count before the hold.
 In hold the well drifts toward ground by the leakage of the logic region, the ring and the
 pumps. How far it moves in 10 us also depends on the phase at which the pumps stop, because a
-pump that stops finishes its last whole pulse. The pumps alone at ff_hot (make hold-phase, run
-on 2026-12-23), stopped at six phases of the rate-001 clock from -0.45 V, moved the well by
-7.9 to 11.1 mV in 10 us, a spread of 3.2 mV. One or two last pulses take it about 5 to 8 mV
-down within 0.2 us of the stop, and it then rises at about 1.4 mV/us, which is 29 nA into 20 pF, of which
-the bench's load draws 10 nA. With the pumps before their rebuild the same run gave 3.7 to
-6.8 mV over five phases and a rise of about 0.7 mV/us. An operating-point run at ff and 85 C
-puts 4.9 nA of the difference in the thin-oxide restore switch of the branch that parks on the
-well, which passes 0.002 nA as the thick switch that it replaced. The rest is not traced to a
-node.
+pump that stops finishes its last whole pulse and parks about 100 ns later. The pumps alone
+(make hold-phase, run on 2026-12-24 on commit 2941465), stopped at six phases of the rate-001
+clock from -0.45 V, moved the well by 11.7 to 16.5 mV in 10 us at ff_hot, a spread of 4.8 mV,
+and by 10.0 to 15.4 mV at tt and 85 C. The last pulses take it about 5 mV down, and as the
+negative pump parks its level shifter lifts it by 8.8 mV within 10 ns (a scratch run of the
+first phase at ff_hot). That step holds the charge of the shifter's two hold capacitors. One
+of them returns to VBB so that the release for a window no longer lifts the well, which moved
+its charge from the release to the park and added about 4.5 mV to the droop. The same run with
+the pumps before this change on 2026-12-23 gave 7.9 to 11.1 mV at ff_hot.
 
-In the whole circuit at 85 C the hold row reads 5.49, 5.08 and 7.51 mV at tt, ss_cold and
-ff_hot (CI run of commit 381becb). The figure is good to about half a millivolt. At ff_hot,
-halving the largest step moved it to 8.10 mV, because the loop locked at another count inside
-the dead band, and at ss_cold to 5.14 mV (runs of 2026-12-24). The results table below comes
-from the CI run of commit 4eb91cc, whose hold bench bypassed quiet devices, a lever dropped
-after that run because it moved the droop at ss_cold to 6.14 mV.
+In the whole circuit at 85 C the hold row reads 5.38, 5.09 and 7.41 mV at tt, ss_cold and
+ff_hot (CI run of commit 2941465), against 5.49, 5.08 and 7.51 mV in the CI run of commit
+381becb before this change. The figure is good to about half a millivolt. At ff_hot, halving
+the largest step moved it from 7.51 to 8.10 mV on the earlier design, because the loop locked
+at another count inside the dead band, and at ss_cold to 5.14 mV (runs of 2026-12-24).
 
 Only RST_N starts a new PCODE measurement. Released with EN already high, it gives PCODE about
 26.5 REF periods later, because the reset synchroniser comes before the enable's (counted
@@ -203,7 +202,7 @@ so a small K is out of reach. The loop model sweeps K from 0 to 63 at each corne
 draws for each K over 40 us, and the table gives the range of K whose every draw settles
 within 2 counts by 8 us and stays there.
 
-.. list-table:: Range of K that locks within 8 us (model bench, CI run of commit 4eb91cc)
+.. list-table:: Range of K that locks within 8 us (model bench, CI run of commit 2941465)
    :header-rows: 1
 
    * - Corner
@@ -212,27 +211,27 @@ within 2 counts by 8 us and stays there.
      - Highest K that raised LIMIT
      - Latest LIMIT, tracking window
    * - tt
-     - 54
+     - 55
      - 63
      - 50
-     - 34
+     - 33
    * - ss_cold
      - 54
      - 63
-     - 48
-     - 33
+     - 49
+     - 34
    * - ff_hot
      - 56
      - 63
      - 52
-     - 36
+     - 35
 
 K = 60 is the design point of every row. Keep K inside the range of your slowest-tuning
 corner (56 to 63 over the three corners). Over the whole sweep no draw ended with neither
 LOCK nor LIMIT, and no draw raised LIMIT while its target lay more than 2 counts above the
-count at that draw's pump floor. In that run LIMIT rose by the 36th tracking window at the
-latest, about 34 us after EN. The rebuilt negative pump's smaller step moved the lowest K up
-by one at tt and ff_hot. A K just below the range locks late or raises LIMIT, as the target nears the
+count at that draw's pump floor. In that run LIMIT rose by the 35th tracking window at the
+latest, about 33 us after EN. The rebuilt negative pump's smaller step moved the lowest K up
+by one at tt and ff_hot, and the changes of commit 2941465 once more at tt. A K just below the range locks late or raises LIMIT, as the target nears the
 count at the pump's floor. K is at most 63, so every target lies below PCODE, and no target is
 out of reach above it.
 
@@ -255,10 +254,12 @@ Lock at the typical corner
 
 The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py.
 `make lock-plot` runs the bench and draws it. This plot was drawn by doc/plot_lock.py from the
-lock bench at tt in the CI run of commit 4eb91cc on 2026-12-24, on the rebuilt pumps.
+lock bench at tt in the CI run of commit 2941465 on 2026-12-24.
 PCODE is 129 and the target 120. The count settles within 2 counts of the target 3.07 us
-after EN, and LOCK rises at 3.97 us. The first 50 MHz windows carry the well to -0.45 V, past
-the lock level, and the return pump brings the count back to the target at 5.9 us.
+after EN, and LOCK rises at 3.97 us. The negative pump's windows carry the well to about
+-0.42 V, and the count then reads 119, one count below the target and inside the dead band, so
+the return pump does not run. The small steps up in VBB as each window ends are the park
+level shifter's charge as the pump parks.
 
 Results
 -------
@@ -287,7 +288,7 @@ bench's 10 nA leakage, and each pump moves it by its step per cycle at the pump 
 for its code. The model bench takes every parameter from block simulations that it runs itself
 at the same corner, with the extracted ring.
 
-.. list-table:: Model parameters from the block runs (model bench, CI run of commit 4eb91cc)
+.. list-table:: Model parameters from the block runs (model bench, CI run of commit 2941465)
    :header-rows: 1
 
    * - Parameter
@@ -316,12 +317,12 @@ at the same corner, with the extracted ring.
      - 13.8, 34.4, 53.1 MHz
    * - negative step at -0.45 V, rate 111
      - 5.30 mV
-     - 5.86 mV
-     - 4.79 mV
+     - 5.79 mV
+     - 4.78 mV
    * - return step at -0.45 V, rate 111
-     - 1.37%
-     - 1.54%
-     - 1.20%
+     - 1.39%
+     - 1.58%
+     - 1.21%
    * - period jitter, an estimate from .noise
      - 1.87 ps
      - 1.15 ps
@@ -332,18 +333,18 @@ from 100 MHz to 10 GHz and divided by the slope of the stage's edge, because ngs
 periodic noise analysis and its devices are silent in transient. Over an 800 ns gate it moves
 a count by about 0.003 counts, against 0.5 counts of quantisation. The model uses each rate's
 own step. With the rebuilt negative pump the step at -0.45 V hardly depends on the rate any
-more (5.37, 5.34 and 5.30 mV near -0.47 V at tt for rates 001, 011 and 111, where the pump before
+more (5.32, 5.32 and 5.30 mV near -0.46 V at tt for rates 001, 011 and 111, where the pump before
 its rebuild gave 7.0, 6.7 and 5.4 mV).
 
 The model runs 1000 draws at each corner with a fixed seed. Each draw takes a random start
 phase, the jitter, a mismatch scale on the ring's rate from the measured sigma, and pump clock
 rates anywhere within 20% of the measured ones, the band of the pump clock's own rows. The
 histogram gives the late error of every draw, drawn by doc/plot_model.py from the draws of the
-CI run of commit 4eb91cc.
+CI run of commit 2941465.
 
 .. image:: model_error.png
 
-.. list-table:: Model draws, K = 60 (model bench, CI run of commit 4eb91cc)
+.. list-table:: Model draws, K = 60 (model bench, CI run of commit 2941465)
    :header-rows: 1
 
    * - Figure
@@ -360,7 +361,7 @@ CI run of commit 4eb91cc.
      - 100%
    * - settling time, median and worst
      - 3.07, 4.87 us
-     - 3.07, 3.97 us
+     - 3.07, 5.77 us
      - 3.07, 3.97 us
    * - PCODE, mean and sigma
      - 128.6, 0.53
@@ -371,21 +372,21 @@ CI run of commit 4eb91cc.
      - 103, 106
      - 156, 158
    * - one window at rate 001, largest move
-     - 1.94 counts
-     - 1.90 counts
-     - 1.65 counts
+     - 2.00 counts
+     - 1.96 counts
+     - 1.68 counts
    * - windows at rate 001 that crossed the dead band
-     - 9
-     - 12
-     - 1
+     - 10
+     - 13
+     - 0
 
 The plan's loop budget asked that one window at rate 001 move the count under 2 counts, so
 that a reading of -2 can't end beyond +2. With the measured slope of 19.2 to 22.2 counts per
 volt and a clock at the top of its band, it moved up to 2.48 counts with the negative pump
 before its rebuild. The rebuilt pump steps 4.8 to 5.9 mV a cycle at -0.45 V in place of 7.0 mV,
-and the largest move is now 1.94 counts, just inside the budget. The count still crossed the
-dead band in 9, 12 and 1 windows of the 1000 draws at tt, ss_cold and ff_hot, and every draw
-locked within 2 counts.
+and the largest move is now 1.996 counts at tt, at the edge of the budget and inside it. The
+count still crossed the dead band in 10, 13 and 0 windows of the 1000 draws at tt, ss_cold and
+ff_hot, and every draw locked within 2 counts.
 
 The model takes the ring's rate at five well levels and each pump's step at four, and joins
 them by straight lines. At tt those lines miss the rate at the levels between them by at most
@@ -394,8 +395,8 @@ eight ring levels).
 
 The agreement bench runs the same block simulations and the model at tt, then the whole
 circuit on transistors to 6.9 us. Over the two windows that end after 5 us, the model's mean
-count is 119.69 and the transistors' is 120.00, so count_error is -0.31 counts, within the 2
-counts of the agreement row (CI run of commit 4eb91cc). Over the windows that end after 8 us
+count is 119.90 and the transistors' is 119.00, so count_error is 0.90 counts, within the 2
+counts of the agreement row (CI run of commit 2941465). Over the windows that end after 8 us
 of the full lock it was 0.22 counts (CI run of commit 885e0cd). The model moves the
 well 5 to 9% further per negative window than the whole circuit, because it leaves out the
 pump's start and stop kicks of about 2 mV (the model's windows against the lock bench's window
@@ -467,16 +468,16 @@ ground, which conduct well at ss and -40 C. Weak long devices ramp each flying c
 bottom plate, and strong stacks hold that plate at its rail while a switch edge passes, so a
 gate kick lands on the whole flying capacitor. Two latches pass only whole clock pulses, and
 about 100 ns after its last pulse the pump parks with every switch open, its n+ nodes tied
-to VBB and its restored branch tied to ground. It has 91 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.37 and -1.43 V at tt, ss_cold
+to VBB and its restored branch tied to ground. It has 91 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.36 and -1.43 V at tt, ss_cold
 and ff_hot, and it moves the well by 5.3, 5.7 and 4.8 mV a cycle at -0.45 V (pump_neg bench,
-CI run of commit 4eb91cc).
+CI run of commit 2941465).
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
 driven to VDD while its branch restores, so the idle switch stays off at every well level and
 each rate moves the well by the same share of its level. The return pump also holds the zero
 clamp, which pulls the well from -1.0 V to within 10 mV of ground in 189 to 195 ns (pump_ret
-bench, CI run of commit 4eb91cc). Two latches pass the enable only just after a falling clock
+bench, CI run of commit 2941465). Two latches pass the enable only just after a falling clock
 edge, so the pump starts with a whole pulse even against a running clock. It has 54 MOSFETs
 and no kit cell.
 
@@ -573,25 +574,25 @@ Unmet rows and known limits
 ---------------------------
 
 signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
-the attempts. The figures below come from the CI run of commit 4eb91cc on 2026-12-24.
+the attempts. The figures below come from the CI run of commit 2941465 on 2026-12-24.
 
-- Some pump junctions still pass 100 mV. In the whole circuit at ff_hot the negative pump's
-  park level shifter lifts its output 126.1 mV above VDD as the pump is released for a window
-  (lock bench) and 122.4 mV as it is first released (recover bench). The release edge of its
-  thin-oxide driver is fast, and the turn-off of the shifter PMOS couples into the node. At
-  ss_cold the recover bench sees branch_a 100.2 mV above ground while the return pump lifts
-  the well. The lock at tt and ss_cold stays within 100 mV, at 98.2 and 85.8 mV.
-- In the pump benches the negative pump passes 100 mV in its open-circuit run on a 1 pF well
-  (162.7 mV at tt, 155.6 mV at ff_hot) and in its restart after 13 us stopped (126.6 mV at
-  ff_hot). Which corners and crossings show the open-circuit figure follows the state that the
-  run starts from, which the bench leaves to the operating point. The return pump passes it
-  at tt (110.4 mV) when EN rises while its clock already runs, which the macro does not do.
-  Steady pumping, the stop at six phases, pumping at -1.0 V and the parked pump stay within
-  100 mV at every corner and crossing.
+- Some pump junctions still pass 100 mV at ff_hot. When the negative pump is first released
+  from a well at 0 V, branch_b floats between its restore switch opening and its transfer
+  switch closing, and both gate edges kick it above ground. The whole circuit gives 108.5 mV
+  in the lock bench and 108.6 mV in the recover bench at ff_hot, and the pump bench 103.0 mV
+  in its start from 0 V. At a well of 0 V the branch's two rails coincide, so any kick
+  forward-biases a junction. At tt and ss_cold the lock stays within 100 mV, at 98.2 and
+  85.7 mV. Every other junction row of both pump benches is met at every corner and crossing,
+  the open-circuit run on a 1 pF well and the restart after 13 us stopped included.
+- The pump benches watch the junctions of the switches, their gates, plates, drives and
+  level shifters, but not the internal nodes of the ordering logic. A probe of the return
+  pump at ff_hot on 2026-12-24 saw two NMOS stack nodes 0.27 to 0.33 V below ground and two delay outputs
+  about 350 mV above VDD for a fraction of a nanosecond. A row that watches every diffusion
+  is not built yet.
 - At the crossings of the specification's ranges the pump clock's rates leave their bands
   where the resistor corner is opposite to the MOS corner. The lock still settles within
   3.07 us at both of those crossings (doc/crossings.rst).
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- CI misses its run-time budget. Held to two cores it took 101.2 minutes against 75, and its
-  ngspice runs 185.5 minutes against 120. Every whole-circuit run is within 15 minutes
+- CI misses its run-time budget. Held to two cores it took 98.1 minutes against 75, and its
+  ngspice runs 182.2 minutes against 120. Every whole-circuit run is within 15 minutes
   (doc/run_times.rst).

@@ -272,11 +272,12 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        for a clean clone that took 40.4 minutes on eight cores.
      - CI past its limit on two cores
      - The pumps and the pump clock rebuilt from hand-written devices, 190
-       MOSFETs in place of 323, which took the lock at tt from 21.1 to
-       11.3 minutes, and seven levers on the benches of 2026-12-24. The
-       budget is not met yet and stays listed as lock_run_time.
-     - doc/run_times.rst, from the clean-clone CI run of commit 4eb91cc
-       held to two cores: 101.2 minutes, within CI's two hours, against
+       MOSFETs in place of 323 (209 since commit 2941465), which took the
+       lock at tt from 21.1 to 11.3 minutes, and seven levers on the benches
+       of 2026-12-24. The budget is not met yet and stays listed as
+       lock_run_time.
+     - doc/run_times.rst, from the clean-clone CI run of commit 2941465
+       held to two cores: 98.1 minutes, within CI's two hours, against
        the budget of 75.
    * - V2
      - Halving the largest step moved the hold droop by more than the fixed
@@ -317,8 +318,10 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
        a level held while its block is stopped.
      - pump_neg bench restart after 13 us stopped, with its state nodes
        printed, rows pump_neg_junctions_restart and pump_neg_restart_pulse
-       at every corner and crossing. The restart's junction figure misses at
-       ff_hot (126.6 mV, CI run of commit 4eb91cc) and is listed.
+       at every corner and crossing. The negative pump's arm latch was reset
+       only by a high clock phase until commit 2941465, which resets it by EN
+       low. The restart's junction figure is met at every corner and
+       crossing in the CI run of commit 2941465.
    * - P4
      - A larger step in hold included the stop itself and once passed
        pulses through a stopped clock gate.
@@ -334,6 +337,6 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - 150 ngspice-minutes on two cores leave no room for a slower host.
      - CI misses on a slower host
      - Budget of 75 minutes on two cores and 120 ngspice-minutes.
-     - The clean-clone CI run of commit 4eb91cc held to two cores, in
-       doc/run_times.rst: 101.2 minutes and 185.5 ngspice minutes. Not
+     - The clean-clone CI run of commit 2941465 held to two cores, in
+       doc/run_times.rst: 98.1 minutes and 182.2 ngspice minutes. Not
        met, and listed as lock_run_time.

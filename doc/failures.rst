@@ -373,11 +373,15 @@ Kick of the park shifter on release
    from VBB = 0, which the shorter PMOS had hidden (106.5 mV there before).
    That is the structural cause of a well at 0 V, where the branch's two
    rails coincide, so lock_junctions and recover_junctions stay listed.
+   The CI run of commit 2941465, with the later changes below as well, gave
+   108.5 mV for the lock and 108.6 mV for the recover bench at ff_hot, both
+   from branch_b above ground at 1.48 us.
 
 Parked branch lifted by a rising well
    The recover bench at ss_cold gave 100.2 mV in the CI run of commit
-   4eb91cc, from branch_a of the negative pump 100.2 mV above ground at
-   5.96 us, while the return pump lifted the well. The parked pump left
+   4eb91cc, whose changes the history holds as commit 4585a63, from
+   branch_a of the negative pump 100.2 mV above ground at 5.96 us, while
+   the return pump lifted the well. The parked pump left
    branch_a floating at ground on its flying capacitor, and the rising well
    pulled it up through the junction and overlap of its transfer switch.
    Fix: a fourth weak park NMOS in the well, keyed like the others, ties
@@ -432,6 +436,17 @@ Release of the park shifter on a small well
    opening and its transfer switch closing, and both gate edges kick it up.
    That is the structural cause of a well at 0 V, where the branch's two
    rails coincide, and pump_neg_junctions stays listed at ff_hot.
+
+   The charge of the hold capacitor did not go away. It now enters the well
+   as the pump parks, when park_gate is charged from VDD against VBB. The
+   pumps alone at ff_hot (make hold-phase, 2026-12-24) then moved the well
+   by 11.7 to 16.5 mV in 10 us, against 7.9 to 11.1 mV on 2026-12-23, and a
+   scratch run of the first stop phase showed the park step, 8.8 mV within
+   10 ns on the 20 pF well. The hold row stays met. The same scratch decks
+   with the other hold capacitor, on park_gate_n, also returned to VBB gave
+   a park step of 5.8 mV and 82.9 mV in the first 300 ns of the
+   open-circuit run, so that is the next step. It was not made, because
+   the CI run of commit 2941465 was already under way.
 
 Return pump
 -----------

@@ -12,57 +12,52 @@ machine. Device evaluation took 70% of that piece, and the solver 19%.
 Budget
 ------
 
-The table compares the run of `.ci/run` on a clean clone of commit 4eb91cc on 2026-12-24, held
+The table compares the run of `.ci/run` on a clean clone of commit 2941465 on 2026-12-24, held
 to two cores by `taskset -c 0,1` with an empty home folder, with the budget of CI and with the
-run of commit 885e0cd on 2026-12-23, which had all eight cores of the same machine. From 6 to
-19 minutes into the two-core run, two short ngspice runs of the lock deck at ff_hot ran one
-after the other on a third core.
+two-core run of commit 4eb91cc earlier that day, whose changes the history holds as commit
+4585a63. During the later run, the crossings and hold-phase runs of 2026-12-24 and a few
+scratch decks ran on other cores, held off cores 0 and 1 by taskset.
 
-.. list-table:: Budget of CI against the runs of commits 4eb91cc and 885e0cd
+.. list-table:: Budget of CI against the two-core runs of commits 2941465 and 4eb91cc
    :header-rows: 1
 
    * - Item
      - Budget
-     - Run of commit 4eb91cc, two cores
-     - Run of commit 885e0cd, eight cores
+     - Run of commit 2941465
+     - Run of commit 4eb91cc
    * - whole of `.ci/run`
      - 75 min on two cores
+     - 98.1 min
      - 101.2 min
-     - 39.1 min
    * - ngspice minutes of every bench and fault
      - 120 min
+     - 182.2 min
      - 185.5 min
-     - 237.1 min
    * - longest whole-circuit run
      - 15 min
+     - 14.6 min (hold at ff_hot)
      - 12.0 min (lock at ff_hot)
-     - 15.3 min (hold at ff_hot)
    * - time-out over run, every bench
      - at least 4
+     - 7.6 at the least (pump_neg at tt)
      - 5.9 at the least (ctrl_flow)
-     - 4.8 at the least (pump_neg at tt)
 
-The two-core run spent 0.3 minutes installing, building and running the unit tests, 19.7
-minutes on signoff/crossings.toml, 80.7 minutes on signoff/junwell.toml, of them 3.9 on its
-planted faults, and 0.5 minutes on signoff/ring.toml. Its whole-circuit runs took 33.2 minutes
-for the three locks, 28.5 for the three recovers, 23.0 for the three holds and 16.1 for the
-agreement bench, whose lock and block runs overlap. The negative pump's bench took 34.7
-minutes at its three corners and five crossings, and the model bench 10.6 minutes, because
-the agreement bench had made the block runs at tt that the model bench then read.
+The run of commit 2941465 spent 18.1 minutes on signoff/crossings.toml, 79.3 minutes on
+signoff/junwell.toml, of them 4.6 on its planted faults, 0.6 minutes on signoff/ring.toml, and
+the rest installing, building and running the unit tests. Its whole-circuit runs took 31.1
+ngspice minutes for the three locks, 26.4 for the three recovers, 31.2 for the three holds
+and 15.2 for the agreement bench, whose lock and block runs overlap. The negative pump's bench
+took 30.6 minutes at its three corners and five crossings, and the model bench 9.6 minutes.
 
-The hold runs of that CI run bypassed quiet devices, a lever that was dropped after it (third
-table below). From the quarter that it saved at ff_hot, the three holds without it take about
-8 ngspice minutes more, and the whole run about 4 minutes more. The hold bench of the later
-commits is the one of commit 381becb again. A run of it at ss_cold with `signoff sim` on
-2026-12-24 gave 5.076 mV, the figure of the CI run of commit 381becb. The whole of CI was not
-run again on those commits, since it takes longer than was left of the session.
+The hold bench no longer bypasses quiet devices, the lever that the run of commit 4eb91cc
+still used, so its three runs took 8.2 ngspice minutes more and the one at ff_hot came within
+0.4 minutes of its 15-minute bound. The lock and recover runs took a little less, and the
+pumps gained 19 MOSFETs (table below).
 
 The budget is not met, and signoff/pending keeps it as lock_run_time. The run lands within
-CI's two-hour limit, but not on a host 1.6 times slower. The ngspice minutes of an eight-core
-run are inflated by the runs that share the machine, so the two columns compare only roughly.
-The levers of 2026-12-24 are in the third table below. What is left is mostly the 85
-minutes of the lock, recover and hold runs, whose cost follows the devices evaluated at each
-step.
+CI's two-hour limit, but not on a host 1.6 times slower. The levers of 2026-12-24 are in the
+third table below. What is left is mostly the 89 minutes of the lock, recover and hold runs,
+whose cost follows the devices evaluated at each step.
 
 Where the time goes
 -------------------
