@@ -160,7 +160,7 @@ pump that stops finishes its last whole pulse and parks about 100 ns later. The 
 clock from -0.45 V, moved the well by 11.7 to 16.5 mV in 10 us at ff_hot, a spread of 4.8 mV,
 and by 10.0 to 15.4 mV at tt and 85 C. The last pulses take it about 5 mV down, and as the
 negative pump parks its level shifter lifts it by 8.8 mV within 10 ns (a scratch run of the
-first phase at ff_hot). That step holds the charge of the shifter's two hold capacitors. One
+first phase at ff_hot on 2026-12-24). That step holds the charge of the shifter's two hold capacitors. One
 of them returns to VBB so that the release for a window no longer lifts the well, which moved
 its charge from the release to the park and added about 4.5 mV to the droop. The same run with
 the pumps before this change on 2026-12-23 gave 7.9 to 11.1 mV at ff_hot.
