@@ -9,8 +9,9 @@ Lock of the whole circuit
 * It gives the same figures to five digits and runs about 15% faster on this circuit.
 .options klu
 
-* Supply
-vsup vsupply 0 {vdd}
+* Ramp the supply from 0 V
+* The run solves no operating point, so every node starts at 0 V as at power-up.
+vsup vsupply 0 pwl(0 0 100n {vdd})
 rsup vsupply vdd 0.5
 cdec vdd 0 100n
 
@@ -18,10 +19,10 @@ cdec vdd 0 100n
 vref ref_src 0 pulse(0 {vdd} 20n 200p 200p 24.8n 50n)
 rref ref_src ref 50
 
-* Reset, then enable
-vrst rst_src 0 pwl(0 0 50n 0 50.2n {vdd})
+* Release reset 200 ns after the ramp, then enable
+vrst rst_src 0 pwl(0 0 300n 0 300.2n {vdd})
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 100n 0 100.2n {vdd})
+ven en_src 0 pwl(0 0 513n 0 513.2n {vdd})
 ren en_src en 50
 
 * Lock fraction, k = 60
@@ -46,28 +47,33 @@ save v(vbb) v(lock) v(vsupply) i(vsup) v(xjunwell.ring_clk) v(vdd)
 
 * List every pump junction by the way it forward-biases
 * N+ nodes in the isolated p-well on VBB, p+ nodes in an n-well on VSS, n+ nodes in the
-* substrate, p+ nodes in an n-well on VDD, and the return pump's switched n-wells.
+* substrate, p+ nodes in an n-well on VDD, the return pump's switched n-wells, and the gate
+* of each tie of the negative pump, an n+ node in the isolated p-well of its restore gate.
 set below_vbb = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_na xpump_neg.gate_nb xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.clamp_gate xpump_ret.clamp_gate_n )
 set above_vss = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_pa xpump_neg.gate_pb xpump_ret.share_a xpump_ret.share_b xpump_ret.gate_pa xpump_ret.gate_pb xpump_ret.gate_ta xpump_ret.gate_tb )
 set below_vss = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.nwell_a xpump_ret.nwell_b )
-set above_vdd = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.clamp_gate )
+set above_vdd = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.clamp_gate xpump_neg.tie_pa xpump_neg.tie_pb )
 foreach node $below_vbb $above_vss $below_vss $above_vdd
   save v(xjunwell.$node)
 end
+foreach gate pa pb
+  save v(xjunwell.xpump_neg.tie_$gate)
+end
 
 * Stop after the second window that ends 8 us after EN
-* Windows end at 8.57 and 9.47 us, so the lock rows see the settled count twice.
-let run_end = 9.6u
-let power_end = 8.1u
-echo "lock: running $&run_end s"
-tran 100p $&run_end
+* Windows end at 8.92 and 9.82 us, so the lock rows see the settled count twice.
+let run_end = 10.1u
+let power_end = 8.513u
+let last_point = run_end - 1n
+echo "lock: running $&run_end s from a supply ramp"
+tran 100p $&run_end uic
 
 * Report the well
-meas tran vbb_start find v(vbb) at=0
-let vbb_t0_mv = vbb_start*1e3
+meas tran vbb_start find v(vbb) at=513n
+let vbb_en_mv = vbb_start*1e3
 meas tran vbb_min min v(vbb)
 let vbb_min_v = vbb_min
-meas tran vbb_end find v(vbb) at=$&run_end
+meas tran vbb_end find v(vbb) at=$&last_point
 let vbb_lock_v = vbb_end
 
 * Watch every pump junction
@@ -77,8 +83,8 @@ let fwd_at = 0
 set fwd_node = none
 foreach node $below_vbb
   let margin = v(vbb) - v(xjunwell.$node)
-  meas tran peak max margin from=100n to=$&run_end
-  meas tran peak_at max_at margin from=100n to=$&run_end
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -87,8 +93,8 @@ foreach node $below_vbb
 end
 foreach node $above_vss
   let margin = v(xjunwell.$node)
-  meas tran peak max margin from=100n to=$&run_end
-  meas tran peak_at max_at margin from=100n to=$&run_end
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -97,8 +103,8 @@ foreach node $above_vss
 end
 foreach node $below_vss
   let margin = -v(xjunwell.$node)
-  meas tran peak max margin from=100n to=$&run_end
-  meas tran peak_at max_at margin from=100n to=$&run_end
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -107,8 +113,8 @@ foreach node $below_vss
 end
 foreach node $above_vdd
   let margin = v(xjunwell.$node) - v(vdd)
-  meas tran peak max margin from=100n to=$&run_end
-  meas tran peak_at max_at margin from=100n to=$&run_end
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
@@ -117,12 +123,22 @@ foreach node $above_vdd
 end
 foreach branch a b
   let margin = max(v(xjunwell.xpump_ret.share_$branch), v(vbb)) - v(xjunwell.xpump_ret.nwell_$branch)
-  meas tran peak max margin from=100n to=$&run_end
-  meas tran peak_at max_at margin from=100n to=$&run_end
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
   if peak > fwd_worst
     let fwd_worst = peak
     let fwd_at = peak_at
     set fwd_node = "p+ above xpump_ret.nwell_$branch"
+  end
+end
+foreach gate pa pb
+  let margin = v(xjunwell.xpump_neg.gate_$gate) - v(xjunwell.xpump_neg.tie_$gate)
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "xpump_neg.tie_$gate below its gate"
   end
 end
 let fwd_mv = 1e3*fwd_worst
@@ -134,13 +150,13 @@ meas tran tring_a when v(xjunwell.ring_clk)=0.9 rise=20
 meas tran tring_b when v(xjunwell.ring_clk)=0.9 rise=60
 let f0_mhz = 40/(tring_b-tring_a)/1e6
 
-* Report calibration power from enable to 8 us
+* Report calibration power from enable to 8 us after it
 let psupply = -v(vsupply)*i(vsup)
-meas tran supply_power avg psupply from=100n to=$&power_end
+meas tran supply_power avg psupply from=513n to=$&power_end
 let power_mw = supply_power*1e3
 
-let en_us = 0.1
-echo "vbb_t0_mv = $&vbb_t0_mv"
+let en_us = 0.513
+echo "vbb_en_mv = $&vbb_en_mv"
 echo "vbb_min_v = $&vbb_min_v"
 echo "vbb_lock_v = $&vbb_lock_v"
 echo "f0_mhz = $&f0_mhz"

@@ -74,7 +74,7 @@ xdut clk en vbb vdd_block 0 pump_neg
 set num_threads=1
 save v(vbb) v(vdd_block) i(vsense) v(clk) v(en)
 + v(xdut.branch_a) v(xdut.branch_b) v(xdut.gate_pa) v(xdut.gate_pb) v(xdut.gate_na) v(xdut.gate_nb)
-+ v(xdut.park_gate) v(xdut.park_gate_n) v(xdut.phase_a) v(xdut.phase_b)
++ v(xdut.park_gate) v(xdut.park_gate_n) v(xdut.phase_a) v(xdut.phase_b) v(xdut.tie_pa) v(xdut.tie_pb)
 + v(xdut.phase0) v(xdut.phase1) v(xdut.middle0) v(xdut.middle1) v(xdut.delay1)
 + @m.xdut.xswitch_pa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xswitch_pb.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xswitch_na.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xswitch_nb.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -103,6 +103,8 @@ let settled_pulse_ns = 0
 * Start from 0 V and watch every pump junction
 * N+ nodes in the p-well forward-bias below VBB, p+ nodes in the n-well on VSS above 0 V,
 * the plates and switch drives below 0 V or above VDD, and the p-well above its deep n-well.
+* Each tie's gate is an n+ node in the p-well of its restore gate and a p+ node in an n-well
+* on VDD.
 echo "pump_neg: start from 0 V, 1 us at 50 MHz"
 tran 50p 1.1u 0 100p
 let above_ground = max(max(v(xdut.branch_a), v(xdut.branch_b)), max(v(xdut.gate_pa), v(xdut.gate_pb)))
@@ -115,8 +117,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_start max forward from=100n to=1.1u
 let fwd_worst = max(fwd_worst, fwd_start)
@@ -141,8 +144,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_shallow max forward from=100n to=400n
 let fwd_worst = max(fwd_worst, fwd_shallow)
@@ -170,8 +174,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_deep_start max forward from=100n to=400n
 let fwd_worst = max(fwd_worst, fwd_deep_start)
@@ -211,8 +216,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_open max forward from=100n to=1.5u
 let fwd_worst = max(fwd_worst, fwd_open)
@@ -239,8 +245,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_restart max forward from=100n to=900n
 let fwd_restart_mv = fwd_restart*1e3
@@ -269,8 +276,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_steady_fast max forward from=200n to=400n
 let fwd_steady_111_mv = fwd_steady_fast*1e3
@@ -306,8 +314,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_steady_slow max forward from=300n to=820n
 let fwd_steady_001_mv = fwd_steady_slow*1e3
@@ -377,8 +386,9 @@ while phase < 6
   let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
   let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
   let well_high = v(vbb) - v(vdd_block)
+  let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
   let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-  let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+  let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
   let forward = max(forward_well, forward_other)
   meas tran fwd_phase max forward from=$&stop_time to=$&run_end
   let fwd_phase_mv = fwd_phase*1e3
@@ -411,8 +421,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_deep max forward from=150n to=450n
 meas tran fwd_parked max forward from=450n to=3.5u
@@ -437,7 +448,7 @@ alter @vslow[pwl] = [ 0 0 100n 0 100.2n $&supply_level 400n $&supply_level 400.2
 alter @vpace_gate[pwl] = [ 0 1 1u 1 1.001u 0 13.3u 0 13.301u 1 ]
 save v(vbb) v(vdd_block) v(clk) v(en)
 + v(xdut.branch_a) v(xdut.branch_b) v(xdut.gate_pa) v(xdut.gate_pb) v(xdut.gate_na) v(xdut.gate_nb)
-+ v(xdut.park_gate) v(xdut.park_gate_n) v(xdut.phase_a) v(xdut.phase_b)
++ v(xdut.park_gate) v(xdut.park_gate_n) v(xdut.phase_a) v(xdut.phase_b) v(xdut.tie_pa) v(xdut.tie_pb)
 + v(xdut.phase0) v(xdut.phase1) v(xdut.middle0) v(xdut.middle1) v(xdut.delay0) v(xdut.delay1)
 + v(xdut.end0) v(xdut.end1) v(xdut.enable_n) v(xdut.enable_latched) v(xdut.gated) v(xdut.gated_n)
 tran 50p 13.8u 0 2n
@@ -451,8 +462,9 @@ let drive_low = max(max(-v(xdut.phase0), -v(xdut.phase1)), max(-v(xdut.middle0),
 let drive_high = max(max(v(xdut.phase0), v(xdut.phase1)), max(v(xdut.middle0), v(xdut.middle1))) - v(vdd_block)
 let shifter_high = max(v(xdut.park_gate), v(xdut.park_gate_n)) - v(vdd_block)
 let well_high = v(vbb) - v(vdd_block)
+let tie_out = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.tie_pa), v(xdut.tie_pb)) - v(vdd_block))
 let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(shifter_high, well_high))
+let forward_other = max(max(max(plate_low, plate_high), max(drive_low, drive_high)), max(max(shifter_high, well_high), tie_out))
 let forward = max(forward_well, forward_other)
 meas tran fwd_resume max forward from=150n to=13.8u
 let fwd_resume_mv = fwd_resume*1e3
@@ -495,5 +507,6 @@ echo "first_pulse_ns = $&first_pulse_ns"
 echo "settled_pulse_ns = $&settled_pulse_ns"
 let first_pulse_pct = 100*first_pulse_ns/settled_pulse_ns
 echo "first_pulse_pct = $&first_pulse_pct"
+
 .endc
 .end

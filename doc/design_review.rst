@@ -93,7 +93,7 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - The reset test (ctrl_reset) checks clamp = 1 and every other output
        bit under RST_N and after its release. Case hold of ctrl_bench holds
        for 2 ms and checks each refresh window, 256 REF periods of hold
-       apart. vbb_t0_mv in the lock bench. All run in CI.
+       apart. vbb_en_mv in the lock bench. All run in CI.
    * - R8
      - A ring that never reaches the counter scores as a perfect lock.
      - verification hole
@@ -340,3 +340,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - The clean-clone CI run of commit 2941465 held to two cores, in
        doc/run_times.rst: 98.1 minutes and 182.2 ngspice minutes. Not
        met, and listed as lock_run_time.
+   * - U1
+     - After a supply ramp, idle pumps' coupled gates sat 0.5 to 0.9 V above ground.
+     - forward bias from power-up
+     - Negative pump's restore gates are tied while parked, the return pump's not yet.
+     - Power-up, lock and recover benches, in CI.

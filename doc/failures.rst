@@ -448,6 +448,38 @@ Release of the park shifter on a small well
    open-circuit run, so that is the next step. It was not made, because
    the CI run of commit 2941465 was already under way.
 
+Restore gates lifted by a supply ramp
+   After a supply ramp from 0 V the idle pump's restore gates gate_pa and
+   gate_pb sat 0.51 to 0.57 V above ground (a run of both pumps and the pump
+   clock at tt with a 100 ns ramp and no operating point, 2026-12-24), and
+   the p+ drain of each restore pair's PMOS, in its n-well on VSS, stayed
+   forward-biased until the pump's first pulses. Cause: each gate is coupled
+   from a driver that rests high while the pump is stopped, so the ramp
+   lifts both gates together, and the cross-coupled pair only pulls a gate up
+   to ground. Every bench started from an operating point with the supply
+   up, where these gates solve to 0 V. Fix: each restore gate sits in an
+   isolated p-well of its own with a thin NMOS tie to VSS. The tie's gate is
+   pulled to VDD while the pump is parked and follows the restore gate
+   through a thick NMOS once the park switches release, so it stays off at
+   any depth of the gate's swing.
+
+   The ties cost the pump 1.3 uW at ff_hot, 0.77 uW of it in their wells
+   (60.59 uW against the power row's 60 uW, pump_neg bench, 2026-12-24).
+   The settle PMOS went from W = 2 to 0.84 um, which still charges the park
+   timer within about two nanoseconds, and the flying capacitors from 45 to
+   44 fF, which gave 59.88 uW with the step at -0.45 V at 4.68 mV. Two steps
+   failed on the way. Latch writers of W = 0.42 um saved 0.19 uW but could
+   not overpower the keepers at ss_cold after a ramp, so the pump never
+   parked and its gates sat at 0.49 V at EN. Tie gates moved by the park
+   switch's own inverter were kicked past VDD and below their restore gates
+   at ss_cold, 108 to 117 mV at the stop and restart. A slow inverter of
+   its own (L = 3 and 8 um) and ties of L = 0.5 um fixed that. The pump bench
+   of 2026-12-24 then met every row at tt and ss_cold and every row but the
+   start from 0 V at ff_hot. The power-up bench gave 84 to 98 mV at tt and
+   ss_cold and 98.6 and 108.7 mV after the 100 ns and 20 us ramps at ff_hot,
+   where branch_b rises above ground as the pump is first released from
+   VBB = 0, the cause already listed for the start from 0 V.
+
 Return pump
 -----------
 
@@ -578,8 +610,54 @@ Start of the return pump against a running clock
    stopped pump. Scratch runs that stopped the pump at six phases at
    -0.5 V gave at most 79 mV (ff_hot), with drive_pb at -71 mV.
 
+Coupled gates lifted by a supply ramp (three attempts)
+   After a supply ramp from 0 V the idle return pump's restore and transfer
+   gates sat 0.65 to 0.74 V above ground, and a K = 60 lock never runs this
+   pump, so the p+ nodes on those gates, in n-wells on VSS, stay
+   forward-biased through the whole run (a run of both pumps and the pump
+   clock at tt with a 100 ns ramp, 2026-12-24). The cause is the negative
+   pump's: every gate is coupled from a drive that rests high while the pump
+   is stopped. The fix of the negative pump was carried over, with the ties
+   released by a flip-flop of the enable a whole high phase ahead of the
+   first pulse. These attempts were run in scratch runs of the block and its
+   bench between 2026-12-24 and 2026-12-25.
+
+   1. A thick NMOS tie from each transfer gate to VBB, its rest level while
+      the pump runs. The tie's n+ source on VBB is a new junction under a
+      gate that rises above VBB at every clock edge, and the tie's release
+      left 108, 142 and 89 mV above VBB at tt, ff_hot and ss_cold. Held at
+      VBB, the idle transfer switch also let 2.4 and 3.9 uA into a well at
+      -1.0 V at tt and ss_cold.
+   2. A thin tie from each transfer gate to the restore gate of its own
+      drive. The two gates swing by different amounts, and the transfer gate
+      rose 96 to 114 mV above the restore gate at the first pulse.
+   3. A thick tie to ground, whose gate rests one threshold up on a diode fed
+      by a long PMOS, 39 fF of coupling and wider cross-coupled PMOS. Every
+      row of the block held at tt, ss_cold and ff_hot, but at ss_cold_rc_low
+      the steps fell to 0.61 to 0.97% against 1.0%, because a gate that
+      restarts from ground reaches VBB by under 0.2 V a half cycle there.
+      On the way, a long limiting PMOS gated by the switched n-well slowed
+      that n-well, and the well rose 4.4 to 5.2 mV above ground at ff_hot.
+
+   The restore gates alone, with thin ties, then met every row at the three
+   corners, but at ss_cold_rc_low the ties' wells and gates cut four steps to
+   0.87 to 0.97%, where the same block without the ties gave 1.00% and up,
+   since the restore switch has about 0.25 V of overdrive there. Coupling of 58 fF brought the deep steps
+   back but left the shallow ones at 0.96 to 0.99%. The return pump stays as
+   it was, and the power-up rows of the return pump stay listed.
+
 Benches
 -------
+
+No bench ramped the supply
+   Every pump, lock and recover bench started from an operating point with
+   the supply already up, where the coupled gates of both pumps solve to
+   0 V, so none saw them lifted by a ramp. Fix: the lock and recover benches
+   ramp the supply from 0 V over 100 ns with no operating point, release
+   RST_N at 300 ns and EN at 513 ns, and the power-up bench runs both pumps
+   and the pump clock after ramps of 100 ns and 20 us and watches every pump
+   junction from EN. The whole circuit takes the 100 ns ramp only, because
+   the 20 us ramp would add 20 us of simulated time to each of its runs.
 
 Whole-circuit runs too slow for CI (three attempts)
    A clean-clone run of CI at commit 0d3b31c on another machine of this kind

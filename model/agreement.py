@@ -24,10 +24,10 @@ SEED = 1
 BLOCK_WORKERS = 1
 
 # Compare the locked counts over the two windows that end after 5 us from EN
-# The loop settles within 4.1 us of EN at tt, so the whole circuit stops at 6.9 us, after
-# the windows that end at 5.87 and 6.77 us, in place of the lock bench's 9.6 us.
+# The loop settles within 4.1 us of EN at tt, so the whole circuit stops at 7.3 us, after
+# the windows that end at 6.22 and 7.12 us, in place of the lock bench's 10.1 us.
 LATE_US = 5.0
-STOP_US = 6.9
+STOP_US = 7.3
 
 # Skip devices whose terminals did not move
 # The agreement reads counts and well levels, not the junction peaks that bypass moves.

@@ -46,7 +46,7 @@ xgated_n_n gated_n gated vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 a
 * the gated clock is low. It crosses the park threshold about 100 ns after the last pulse, longer
 * than the low phase of the slowest rate and long after the last branch ramp has ended. The
 * first pulse of a restart clears park before any switch moves.
-xsettle_p settle gated_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; charges 290 fF in about a nanosecond
+xsettle_p settle gated_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; charges 290 fF in about two nanoseconds
 xsettle_n settle gated_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, sets the park delay
 xsettle_c settle vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 290 fF, sets the park delay and holds against 60 fF of gate
 xpark_p park settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, limits crowbar on the slow ramp
@@ -105,7 +105,7 @@ xdelay1_c delay1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * charge as a small current. Strong stacks hold the plate at its rail from the clock edge until
 * the next ramp starts, so that every switch edge lands on the whole flying capacitor and not on
 * the few femtofarads of a floating branch. Park selects the stack of a high plate a.
-xramp_na phase_a delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 45 fF over about 3 ns
+xramp_na phase_a delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 44 fF over about 3 ns
 xramp_pa phase_a end0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches the NMOS ramp
 xhold_low_a1 phase_a gated_n hold_low_a1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, about 2 kohm through three
 xhold_low_a2 hold_low_a1 end0 hold_low_a2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,7 +116,7 @@ xhold_high_a3 phase_a delay1 hold_high_a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 
 
 * Ramp and hold the bottom plate of branch b
 * Park selects the stack of a low plate b.
-xramp_nb phase_b delay0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 45 fF over about 3 ns
+xramp_nb phase_b delay0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; ramps 44 fF over about 3 ns
 xramp_pb phase_b end1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches the NMOS ramp
 xhold_low_b1 phase_b gated hold_low_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, about 2 kohm through two
 xhold_low_b2 phase_b park hold_low_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -127,8 +127,8 @@ xhold_high_b3 phase_b park hold_high_b2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 a
 
 * Pump the branches
 * Bottom plates face the drivers, so the branch nodes carry only the top plate.
-xfly_a phase_a branch_a sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 ; 45 fF, 5 mV a cycle into 20 pF at -0.45 V
-xfly_b phase_b branch_b sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+xfly_a phase_a branch_a sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 ; 44 fF, 5 mV a cycle into 20 pF at -0.45 V
+xfly_b phase_b branch_b sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 
 * Couple restore gates below ground
 * Each PMOS gate swings from 0 V to about -1.4 V through its own capacitor, and the
@@ -137,6 +137,24 @@ xcouple_pa middle0 gate_pa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 7 
 xcouple_pb middle1 gate_pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrestore_pa gate_pa gate_pb vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_pb gate_pb gate_pa vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Tie restore gates to ground while parked
+* Both coupling drivers are high while the pump is stopped, so a supply ramp lifts both gates
+* together, and the cross-coupled pair, which only pulls a gate up to ground, leaves them there.
+* Each gate therefore has its own isolated p-well with an NMOS to VSS. Its gate is pulled to VDD
+* while parked and, once the park switches release, to the restore gate itself, so that it stays
+* off however far the gate swings below ground. A slow inverter of the park command moves the
+* tie gates, because a fast edge kicked them past VDD and below their restore gates at ss_cold.
+xrun_p run park_switch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, releases within about 4 ns, a whole low phase ahead of the first pulse
+xrun_n run park_switch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, the pump is long stopped when it parks
+xtie_pa gate_pa tie_pa vss gate_pa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_pb gate_pb tie_pb vss gate_pb sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtie_up_pa tie_pa run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -1.4 V
+xtie_up_pb tie_pb run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtie_down_pa tie_pa run gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -1.4 V
+xtie_down_pb tie_pb run gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtie_well_pa gate_pa vdd well_junction area=6 perim=10 ; two NMOS with a tap
+xtie_well_pb gate_pb vdd well_junction area=6 perim=10
 
 * Couple transfer gates above the well
 * Each NMOS gate swings from VBB to about VBB + 1.4 V, so it closes with the same drive at
@@ -231,6 +249,9 @@ cw_gate_na gate_na vss 2f ; estimated wire
 cw_gate_nb gate_nb vss 2f ; estimated wire
 cw_park_gate park_gate vss 2f ; estimated wire to four park gates
 cw_park_gate_n park_gate_n vss 1f ; estimated wire
+cw_run run vss 1f ; estimated wire to four gates
+cw_tie_pa tie_pa vss 0.5f ; estimated wire
+cw_tie_pb tie_pb vss 0.5f ; estimated wire
 
 * Model the isolated p-well
 xwell vbb vdd well_junction area=70 perim=36 ; transfer, restore, park and latch NMOS with spacing

@@ -358,7 +358,7 @@ def test_lock_deck_takes_the_header_ahead_and_the_macro_by_path():
 
 def test_lock_settings_are_read_from_the_deck():
     import agreement
-    assert agreement.lock_settings(agreement.LOCK_DECK.read_text()) == (60, 0.1)
+    assert agreement.lock_settings(agreement.LOCK_DECK.read_text()) == (60, 0.513)
     deck = "rk5 k_high k5 50\nrk4 0 k4 50\nrk3 0 k3 50\nrk2 0 k2 50\nrk1 0 k1 50\nrk0 k_high k0 50\n"
     assert agreement.lock_settings(deck + "let en_us = 0.2\n") == (33, 0.2)
     with pytest.raises(blocks.SimulationError):
@@ -368,10 +368,10 @@ def test_lock_settings_are_read_from_the_deck():
 def test_agreement_ends_the_lock_deck_early():
     import agreement
     source = agreement.LOCK_DECK.read_text()
-    assert "let run_end = 9.6u" in source and "let power_end = 8.1u" in source
-    text = agreement.shortened(source, 6.9)
-    assert "let run_end = 6.9u" in text and "let power_end = 6.9u" in text
-    assert "9.6u" not in text and "8.1u" not in text
+    assert "let run_end = 10.1u" in source and "let power_end = 8.513u" in source
+    text = agreement.shortened(source, 7.3)
+    assert "let run_end = 7.3u" in text and "let power_end = 7.3u" in text
+    assert "10.1u" not in text and "8.513u" not in text
     assert "let power_end = 2u" in agreement.shortened("let run_end = 9.6u\nlet power_end = 2u\n", 6.9)
     with pytest.raises(blocks.SimulationError):
         agreement.shortened("tran 100p 9.6u\n", 6.9)
