@@ -53,6 +53,8 @@ save v(vdd) v(vbb) v(pump_clock)
 + v(xpump_neg.gate_na) v(xpump_neg.gate_nb) v(xpump_neg.park_gate) v(xpump_neg.park_gate_n)
 + v(xpump_neg.phase_a) v(xpump_neg.phase_b) v(xpump_neg.phase0) v(xpump_neg.phase1)
 + v(xpump_neg.middle0) v(xpump_neg.middle1) v(xpump_neg.tie_pa) v(xpump_neg.tie_pb)
++ v(xpump_neg.release_top) v(xpump_neg.run) v(xpump_neg.run_up) v(xpump_neg.run_down)
++ v(xpump_neg.gated_top) v(xpump_neg.arm_data) v(xpump_neg.write_data)
 + v(xpump_ret.share_a) v(xpump_ret.share_b) v(xpump_ret.gate_pa) v(xpump_ret.gate_pb)
 + v(xpump_ret.gate_ta) v(xpump_ret.gate_tb) v(xpump_ret.drive_pa) v(xpump_ret.drive_pb)
 + v(xpump_ret.nwell_a) v(xpump_ret.nwell_b) v(xpump_ret.clamp_gate) v(xpump_ret.clamp_gate_n)
@@ -121,8 +123,9 @@ foreach ramp 100n 20u
 
   * Watch the negative pump
   * N+ nodes in the p-well forward-bias below VBB, p+ nodes in the n-well on VSS above 0 V,
-  * plates and drives below 0 V or above VDD, the p-well above its deep n-well, and each tie's
-  * gate below its restore gate or above VDD.
+  * plates and drives below 0 V or above VDD, the p-well above its deep n-well, each tie's
+  * gate below its restore gate or above VDD, and the data nodes of the latch writers, the
+  * middle nodes of the clock gate and the release, and the tie driver's nodes, past either rail.
   let above_ground = max(max(v(xpump_neg.branch_a), v(xpump_neg.branch_b)), max(v(xpump_neg.gate_pa), v(xpump_neg.gate_pb)))
   let below_branch = max(v(vbb) - v(xpump_neg.branch_a), v(vbb) - v(xpump_neg.branch_b))
   let below_gate = max(v(vbb) - v(xpump_neg.gate_na), v(vbb) - v(xpump_neg.gate_nb))
@@ -132,8 +135,11 @@ foreach ramp 100n 20u
   let drive_high = max(max(v(xpump_neg.phase0), v(xpump_neg.phase1)), max(v(xpump_neg.middle0), v(xpump_neg.middle1))) - v(vdd)
   let shifter_high = max(v(xpump_neg.park_gate), v(xpump_neg.park_gate_n)) - v(vdd)
   let tie_out = max(max(v(xpump_neg.gate_pa) - v(xpump_neg.tie_pa), v(xpump_neg.gate_pb) - v(xpump_neg.tie_pb)), max(v(xpump_neg.tie_pa), v(xpump_neg.tie_pb)) - v(vdd))
+  let logic_high = max(max(max(v(xpump_neg.release_top), v(xpump_neg.run)), max(v(xpump_neg.run_up), v(xpump_neg.run_down))), max(v(xpump_neg.gated_top), max(v(xpump_neg.arm_data), v(xpump_neg.write_data)))) - v(vdd)
+  let logic_low = -min(min(min(v(xpump_neg.release_top), v(xpump_neg.run)), min(v(xpump_neg.run_up), v(xpump_neg.run_down))), min(v(xpump_neg.gated_top), min(v(xpump_neg.arm_data), v(xpump_neg.write_data))))
+  let logic_out = max(logic_high, logic_low)
   let forward_well = max(max(above_ground, below_branch), max(below_gate, below_park))
-  let forward_other = max(max(plate_out, max(drive_low, drive_high)), max(max(shifter_high, v(vbb) - v(vdd)), tie_out))
+  let forward_other = max(max(plate_out, max(drive_low, drive_high)), max(max(shifter_high, v(vbb) - v(vdd)), max(tie_out, logic_out)))
   let forward = max(forward_well, forward_other)
   meas tran neg_run max forward from=$&en_time to=$&run_end
   meas tran neg_at max_at forward from=$&en_time to=$&run_end

@@ -9,7 +9,8 @@ found three more (T1 to T3). The runs at the crossings of the specification's
 ranges added C1 and C2, drawing the ring added L1, and the loop model added
 M1. The review of the plan beyond the specification added N4, the run-time
 budget, and the review of the pump rebuild and the two-core budget added V1,
-V2 and P1 to P5. Each row names
+V2 and P1 to P5. The power-up bench added U1, and the negative pump's device row and
+the watch of its logic nodes added U2 and U3. Each row names
 the run or test that covers the case, and says whether that run exists yet.
 The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
 
@@ -345,3 +346,13 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - forward bias from power-up
      - Negative pump's restore gates are tied while parked, the return pump's not yet.
      - Power-up, lock and recover benches, in CI.
+   * - U2
+     - Floating stack nodes of the negative pump's logic held a 1.8 V device at 2.4 V.
+     - oxide stress
+     - Driven middle nodes in the release, clock gate and latch writers.
+     - Device-voltage row of the pump bench, in CI.
+   * - U3
+     - The negative pump's tie driver swung 0.84 V below ground at each release.
+     - forward bias
+     - Short switches at the output, long devices at the rails, 32 fF.
+     - Junction watch of the pump and power-up benches, in CI.

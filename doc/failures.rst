@@ -480,6 +480,63 @@ Restore gates lifted by a supply ramp
    where branch_b rises above ground as the pump is first released from
    VBB = 0, the cause already listed for the start from 0 V.
 
+Release node floating past VDD
+   The node between the two series PMOS of the park release, release_top,
+   floated whenever both were off. As the pump was released the long
+   PMOS on park_n turned off last, and its channel charge lifted the node
+   0.6 V above VDD, where only its junction to the n-well held it. The
+   thin PMOS beside it then held 2.36 V from drain to source while the pump
+   ran, against the kit's 1.95 V, and the junction was forward-biased by
+   601 mV (the pump bench with its new device row on the earlier circuit,
+   tt, 2026-12-25). No bench watched a device's terminal voltages or a node
+   of the ordering logic. Fix: an inverter of the latched enable drives the
+   node, and a long PMOS passes it to the park switches. The inverter's
+   output first overshot VDD by 127 mV at the fast enable edge, where the
+   inverter's PMOS was the long one (L = 1 um) and its channel charge
+   landed on the node. 8 fF on the node brought that to about 50 mV at tt,
+   but 111 mV stayed at ss_cold_rc_low at a restart before the park. The
+   inverter's PMOS is now short and the PMOS that passes the node has
+   L = 2 um, which keeps the slow close, and the node stays within 60 mV of
+   VDD at tt, ss_cold_rc_low and ff_hot (scratch runs of the pump bench,
+   2026-12-25). The pump bench now watches the node at both rails and has a
+   row for the largest voltage that a 1.8 V device holds for 5 ns or more.
+
+Latch and clock-gate nodes floating past a rail
+   With the release mended, the new device row found three more floating
+   nodes, all in series stacks of the latch writers and the clock gate. A
+   clocked inverter's stack node floats between writes, and its clock edge
+   kicks it past a rail, where it stays until the next write. xarm_ne held
+   2.07 V, xwrite_ne 2.05 V and xwrite_pe 1.99 V, and xgated_pe 1.99 V
+   while the clock ran on for the return pump with the pump stopped (pump
+   bench, tt, 2026-12-25). Capacitors of 32 fF on the stack nodes were
+   tried first. The node of the arm writer rested at ground while EN was
+   low, and when EN rose its charge flowed into the arm latch and armed it
+   with no clock, so the pump released 14 ns early. Fix: each latch writer
+   is an inverter and a transmission gate, so its middle node is always
+   driven, and an inverter of the enable drives the clock gate's middle
+   node as in the release. The writers' data nodes then overshot the rails
+   by 121 to 143 mV at the fast EN edge, and 8 fF on each brought them
+   within the junction row. The pump bench of 2026-12-25 gives 1.81, 1.72
+   and 1.90 V at tt, ss_cold and ff_hot on its device row, held by the park
+   inverter at VDD, and meets every row at tt and ss_cold and every row but
+   the start from 0 V at ff_hot (100.6 mV).
+
+Tie driver pushed below ground at each release
+   The inverter that drives the restore-gate ties, xrun_p and xrun_n with
+   L = 3 and 8 um, pushed its output run 0.84 V below ground for a few
+   nanoseconds at each release (pump bench, tt, 2026-12-25). The large
+   channel of xrun_n, on as the park switch fell, emptied onto run, whose
+   only other load was four small thick gates. Short switches with long
+   always-on devices in series were tried next, the switches at the rails.
+   When the NMOS switch closed at park, the long NMOS's channel filled from
+   run and lifted it 0.45 V above VDD. Fix: the short switches sit at run
+   and the long always-on devices at the rails, whose middle nodes then
+   stay at their rails, and 32 fF on run takes the kick of the tie switches,
+   whose channels follow the restore gates. Run now stays within 20 mV of
+   its rails and rises 2.0, 3.5 and 1.3 ns after the release at tt, ss_cold
+   and ff_hot, against 10.9 ns to the first pulse. The pump bench watches
+   run and both middle nodes.
+
 Return pump
 -----------
 

@@ -4,16 +4,18 @@
 
 * Arm the enable while the clock is high
 * Two latches in turn make the first pulse start a whole low phase after the enable is
-* latched, so the park switches that it releases are open before any switch gate moves. A
-* clocked inverter writes each latch and a weak keeper holds it. EN low also resets the arm
-* at once, because the pump clock stops low and would otherwise leave the arm's state to the
-* operating point.
+* latched, so the park switches that it releases are open before any switch gate moves. An
+* inverter and a transmission gate write each latch and a weak keeper holds it. A clocked
+* inverter's stack node floated between writes and was kicked past a rail by its clock. EN low
+* also resets the arm at once, because the pump clock stops low and would otherwise leave the
+* arm's state to the operating point.
 xclock_n_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the NMOS, equal edges
 xclock_n_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-xarm_pc arm_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
-xarm_pe armed_n en arm_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarm_ne armed_n en arm_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
-xarm_nc arm_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_pe arm_data en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; with the gate, overpowers the keeper
+xarm_ne arm_data en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_pc armed_n clock_n arm_data vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xarm_nc armed_n clk arm_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_data_hold arm_data vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps the fast EN edge from kicking it past a rail
 xarmed_p armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives a keeper and a writer
 xarmed_n armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xarm_keep_p armed_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
@@ -23,10 +25,11 @@ xarm_hold armed_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps clock kic
 
 * Latch the armed enable while the clock is low
 * The gated clock therefore passes only whole pulses.
-xwrite_pc write_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
-xwrite_pe enable_n armed write_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwrite_ne enable_n armed write_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
-xwrite_nc write_n clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwrite_pe write_data armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; with the gate, overpowers the keeper
+xwrite_ne write_data armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwrite_pc enable_n clk write_data vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwrite_nc enable_n clock_n write_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwrite_data_hold write_data vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps the armed edge from kicking it past a rail
 xlatched_p enable_latched enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives the keeper and a NOR
 xlatched_n enable_latched enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeep_p enable_n enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
@@ -34,8 +37,11 @@ xkeep_n enable_n enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.
 xlatch_hold enable_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps clock kicks within the rails
 
 * Gate the clock
-xgated_pc gated_top clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; two in series drive two hold stacks
-xgated_pe gated enable_n gated_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* An inverter of the enable drives the node between the two PMOS, which in a plain NOR floated
+* while the pump was stopped and took each clock edge past VDD.
+xgated_pe gated_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; two in series drive two hold stacks
+xgated_nt gated_top enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, moves only with the enable
+xgated_pc gated clock_n gated_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xgated_nc gated clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xgated_ne gated enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgated_n_p gated_n gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; drives the wide settle PMOS
@@ -57,10 +63,14 @@ xpark_n_n park_n park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 * Release the park switches with the latched enable
 * They close only after park has opened the switches, and open as soon as the enable is
 * latched, a whole low phase ahead of the first pulse, so that they never fight a switch gate.
-xrelease_pp release_top park_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
-xrelease_pe park_switch enable_latched release_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* An inverter of the enable drives the node between the two PMOS, which in a plain NOR would
+* float whenever both are off and take the long PMOS's channel charge past VDD.
+xrelease_pe release_top enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; short, little charge onto its drain as the enable rises
+xrelease_nt release_top enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xrelease_pp park_switch park_n release_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
 xrelease_ns park_switch park_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xrelease_ne park_switch enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelease_hold release_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps the fast enable edge from kicking it past VDD
 xrelease_n_p park_switch_n park_switch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long, a slow release keeps the shifter kick small
 xrelease_n_n park_switch_n park_switch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
 
@@ -145,8 +155,13 @@ xrestore_pb gate_pb gate_pa vss vss sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 * while parked and, once the park switches release, to the restore gate itself, so that it stays
 * off however far the gate swings below ground. A slow inverter of the park command moves the
 * tie gates, because a fast edge kicked them past VDD and below their restore gates at ss_cold.
-xrun_p run park_switch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, releases within about 4 ns, a whole low phase ahead of the first pulse
-xrun_n run park_switch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, the pump is long stopped when it parks
+* Its short switches sit at run and its long always-on devices at the rails, so that no long
+* channel fills or empties onto run as a switch moves.
+xrun_slow_p run_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, releases within about 4 ns, a whole low phase ahead of the first pulse
+xrun_p run park_switch run_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto run
+xrun_n run park_switch run_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto run
+xrun_slow_n run_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, the pump is long stopped when it parks
+xrun_hold run vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against the channels of both tie switches, which follow the restore gate
 xtie_pa gate_pa tie_pa vss gate_pa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
 xtie_pb gate_pb tie_pb vss gate_pb sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtie_up_pa tie_pa run vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -1.4 V
@@ -205,12 +220,10 @@ xpark_nb gate_nb park_gate vbb vbb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.
 
 * Add wire loads
 cw_clock_n clock_n vss 1f ; estimated wire
-cw_arm_p arm_p vss 0.5f ; estimated wire
-cw_arm_n arm_n vss 0.5f ; estimated wire
+cw_arm_data arm_data vss 0.5f ; estimated wire
 cw_armed_n armed_n vss 1f ; estimated wire
 cw_armed armed vss 1f ; estimated wire
-cw_write_p write_p vss 0.5f ; estimated wire
-cw_write_n write_n vss 0.5f ; estimated wire
+cw_write_data write_data vss 0.5f ; estimated wire
 cw_enable_n enable_n vss 1f ; estimated wire
 cw_enable_latched enable_latched vss 1f ; estimated wire
 cw_gated_top gated_top vss 0.5f ; estimated wire
@@ -250,6 +263,8 @@ cw_gate_nb gate_nb vss 2f ; estimated wire
 cw_park_gate park_gate vss 2f ; estimated wire to four park gates
 cw_park_gate_n park_gate_n vss 1f ; estimated wire
 cw_run run vss 1f ; estimated wire to four gates
+cw_run_up run_up vss 0.5f ; estimated wire
+cw_run_down run_down vss 0.5f ; estimated wire
 cw_tie_pa tie_pa vss 0.5f ; estimated wire
 cw_tie_pb tie_pb vss 0.5f ; estimated wire
 
