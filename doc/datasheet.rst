@@ -13,9 +13,12 @@ The ring is drawn, and every figure that involves it comes from its extracted ne
 buffers are simulated as schematics with estimated wire loads. The controller is synthesisable
 SystemVerilog. In the whole-circuit benches it runs in ngspice through d_cosim and Icarus
 Verilog, and it is taken through the kit's OpenROAD flow on its own. Each table says which
-netlist and which run its figures come from. "The CI run" is the run of `.ci/run` on a clean
-clone of commit 2941465 on 2026-12-24, held to two cores, which ran `signoff run` on every
-configuration in signoff/ on the rebuilt pumps and pump clock.
+netlist and which run its figures come from. The results table, the lock plot, the pump
+figures and the known limits come from the run of `.ci/run` on a clean clone of commit 5b8ed97
+on 2026-12-25, on eight cores. The tables that name the CI run of commit 2941465 come from the
+run of `.ci/run` on a clean clone of that commit on 2026-12-24, held to two cores, and have not
+been made again since the pumps' later changes. Each run ran `signoff run` on every
+configuration in signoff/.
 
 Block diagram
 -------------
@@ -254,12 +257,13 @@ Lock at the typical corner
 
 The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py.
 `make lock-plot` runs the bench and draws it. This plot was drawn by doc/plot_lock.py from the
-lock bench at tt in the CI run of commit 2941465 on 2026-12-24.
-PCODE is 129 and the target 120. The count settles within 2 counts of the target 3.07 us
-after EN, and LOCK rises at 3.97 us. The negative pump's windows carry the well to about
--0.42 V, and the count then reads 119, one count below the target and inside the dead band, so
-the return pump does not run. The small steps up in VBB as each window ends are the park
-level shifter's charge as the pump parks.
+lock bench at tt in the CI run of commit 5b8ed97 on 2026-12-25. The bench ramps the supply
+from 0 V over 100 ns, releases RST_N at 300 ns and raises EN at 513 ns, and the time axis
+starts at the ramp. PCODE is 129 and the target 120. The count settles within 2 counts of the
+target 3.01 us after EN, and LOCK rises at 3.91 us. The negative pump's windows carry the well
+to about -0.41 V, and the count then reads 119, one count below the target and inside the dead
+band, so the return pump does not run. The small steps up in VBB as each window ends are the
+park level shifter's charge as the pump parks.
 
 Results
 -------
@@ -272,7 +276,7 @@ the crossings of the specification's ranges are in doc/crossings.rst.
 
 .. include:: results_table.rst
 
-In the CI run the controller bench made 628 checks with 0 failures, and the reset test checked
+In the CI run of commit 5b8ed97 the controller bench made 628 checks with 0 failures, and the reset test checked
 12,749 output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
 The netlist column says what each bench simulates. signoff's own table calls every figure of
 this configuration a schematic figure, because the configuration is of kind models, but the
@@ -468,9 +472,14 @@ ground, which conduct well at ss and -40 C. Weak long devices ramp each flying c
 bottom plate, and strong stacks hold that plate at its rail while a switch edge passes, so a
 gate kick lands on the whole flying capacitor. Two latches pass only whole clock pulses, and
 about 100 ns after its last pulse the pump parks with every switch open, its n+ nodes tied
-to VBB and its restored branch tied to ground. It has 91 MOSFETs and no kit cell. Its open-circuit level is -1.41, -1.36 and -1.43 V at tt, ss_cold
-and ff_hot, and it moves the well by 5.3, 5.7 and 4.8 mV a cycle at -0.45 V (pump_neg bench,
-CI run of commit 2941465).
+to VBB and its restored branch tied to ground. While it is parked, and from power-up, each
+restore gate is tied to ground by an NMOS in an isolated p-well of its own. Each latch is
+written through an inverter and a transmission gate, and an inverter of the enable drives the
+middle node of the clock gate and of the park release, so none of these nodes floats. No 1.8 V device holds more than 1.81, 1.72 and 1.90 V between two
+terminals for 5 ns at tt, ss_cold and ff_hot, against the kit's 1.95 V. It has 103 MOSFETs
+and no kit cell. Its open-circuit level is -1.40, -1.36 and -1.42 V at tt, ss_cold and
+ff_hot, and it moves the well by 5.2, 5.6 and 4.7 mV a cycle at -0.45 V (pump_neg bench,
+CI run of commit 5b8ed97).
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
@@ -574,25 +583,37 @@ Unmet rows and known limits
 ---------------------------
 
 signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
-the attempts. The figures below come from the CI run of commit 2941465 on 2026-12-24.
+the attempts. The figures below come from the CI run of commit 5b8ed97 on 2026-12-25.
 
-- Some pump junctions still pass 100 mV at ff_hot. When the negative pump is first released
-  from a well at 0 V, branch_b floats between its restore switch opening and its transfer
-  switch closing, and both gate edges kick it above ground. The whole circuit gives 108.5 mV
-  in the lock bench and 108.6 mV in the recover bench at ff_hot, and the pump bench 103.0 mV
-  in its start from 0 V. At a well of 0 V the branch's two rails coincide, so any kick
-  forward-biases a junction. At tt and ss_cold the lock stays within 100 mV, at 98.2 and
-  85.7 mV. Every other junction row of both pump benches is met at every corner and crossing,
-  the open-circuit run on a 1 pF well and the restart after 13 us stopped included.
+- The return pump's coupled gates forward-bias junctions from power-up. Its restore and
+  transfer gates are coupled from drives that rest high while it is stopped, so a supply ramp
+  lifts them, and nothing gives them a level. A K = 60 lock never runs the return pump, so
+  after the 100 ns ramp of the lock and recover benches the p+ nodes on those gates stay
+  forward-biased by 784, 901 and 619 mV at tt, ss_cold and ff_hot through the whole run. The
+  power-up bench gives the same, and its return pump row and both whole-circuit junction rows
+  are unmet.
+- Some negative pump junctions still pass 100 mV with fast transistors. When the pump is first
+  released from a well at 0 V, branch_b floats between its restore switch opening and its
+  transfer switch closing, and both gate edges kick it above ground. The pump bench gives
+  100.6 mV in its start from 0 V at ff_hot, and the power-up bench 101.2 and 108.8 mV after
+  the 100 ns and 20 us ramps at ff_hot, at the same moment of the first release. At a well of
+  0 V the branch's two rails coincide, so any kick forward-biases a junction. Every other
+  junction row of the pump bench is met at every corner and crossing, the open-circuit run on
+  a 1 pF well and the restart after 13 us stopped included, and no 1.8 V device of the pump
+  holds more than 1.90 V for 5 ns.
 - The pump benches watch the junctions of the switches, their gates, plates, drives and
-  level shifters, but not the internal nodes of the ordering logic. A probe of the return
-  pump at ff_hot on 2026-12-24 saw two NMOS stack nodes 0.27 to 0.33 V below ground and two delay outputs
-  about 350 mV above VDD for a fraction of a nanosecond. A row that watches every diffusion
-  is not built yet.
+  level shifters. In the negative pump they also watch the data nodes of its latch writers,
+  the middle nodes of its clock gate and park release, and its tie driver, but not the other
+  internal nodes of the ordering logic of either pump. A probe of the return pump at ff_hot on
+  2026-12-24 saw two NMOS stack nodes 0.27 to 0.33 V below ground and two delay outputs about
+  350 mV above VDD for a fraction of a nanosecond. A probe of the negative pump at tt,
+  ss_cold_rc_low and ff_hot on 2026-12-25 saw two PMOS stack nodes of its phase logic up to
+  0.42 V above VDD and other nodes 0.09 to 0.27 V past a rail at the release and the clock
+  edges. A row that watches every diffusion is not built yet.
 - At the crossings of the specification's ranges the pump clock's rates leave their bands
   where the resistor corner is opposite to the MOS corner. The lock still settles within
-  3.07 us at both of those crossings (doc/crossings.rst).
+  3.07 us at both of those crossings (make crossings-lock, 2026-12-23, doc/crossings.rst).
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- CI misses its run-time budget. Held to two cores it took 98.1 minutes against 75, and its
-  ngspice runs 182.2 minutes against 120. Every whole-circuit run is within 15 minutes
+- CI misses its run-time budget. Held to two cores, the CI run of commit 2941465 took 98.1
+  minutes against 75, and its ngspice runs 182.2 minutes against 120. Every whole-circuit run is within 15 minutes
   (doc/run_times.rst).

@@ -71,28 +71,30 @@ runs that cover them, and doc/failures.rst each design failure with its cause an
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | lock: late error, K = 60 | at most 2 counts | 1 | 0 | 1 | met |
-| lock time | at most 8 us (stretch 5 us) | 3.07 us | 3.97 us | 3.97 us | met |
+| lock time | at most 8 us (stretch 5 us) | 3.01 us | 3.91 us | 3.91 us | met |
 | PCODE | 64 to 255 | 129 | 104 | 156 |  |
-| calibration power | at most 0.5 mW at tt | 0.145 mW | 0.108 mW | 0.204 mW | met |
+| calibration power | at most 0.5 mW at tt | 0.152 mW | 0.113 mW | 0.212 mW | met |
 | tuning: drop at -1.0 V | at least 8% (stretch 15%) | 15.5% | 17.5% | 13.4% | met, stretch missed at ff_hot |
 | matching: sigma/mean of f0, 30 samples | at most 1.0% | 0.32% |  |  | met |
-| hold: droop in 10 us at 85 C | at most 20 mV | 5.4 mV | 5.1 mV | 7.4 mV | met |
+| hold: droop in 10 us at 85 C | at most 20 mV | 5.5 mV | 5.1 mV | 7.4 mV | met |
 | ring start-up | at most 50 ns | 12.6 ns | 15.5 ns | 10.3 ns | met |
 | pump clock start-up | at most 200 ns | 78.9 ns | 84.7 ns | 85.7 ns | met |
-| agreement: model minus transistors, late count | within 2 counts at tt | 0.90 |  |  | met |
+| agreement: model minus transistors, late count | within 2 counts at tt | 0.60 |  |  | met |
 | model: worst late error of 1000 draws | at most 2 counts | 2 | 2 | 2 | met |
 | controller bench: failures of 628 checks | 0, at least 100 checks | 0 |  |  | met |
 | reset test: unknown output bits of 12,749 | 0, at least 10 checked | 0 |  |  | met |
 | routed controller: setup and hold slack, 5% derate | at least 0 ns | 0.422, 0.124 ns |  |  | met |
 | routed controller: route violations | 0 | 0 |  |  | met |
-| pump junction forward voltage, whole circuit | at most 100 mV | 98.2 mV | 85.7 mV | 108.5 mV | not met at ff_hot |
+| pump junction forward voltage, whole circuit | at most 100 mV | 784 mV | 901 mV | 619 mV | not met |
 | model: K sweep 0 to 63, draws with neither LOCK nor LIMIT | 0 | 0 | 0 | 0 | met |
 | model: K sweep 0 to 63, LIMIT with the target within reach | 0 | 0 | 0 | 0 | met |
 
 The controller's rows run once and stand in the tt column, and the flow's slack is the worst
 over its slow and fast corners. Every figure above comes from the run of `.ci/run` on a clean
-clone of commit 2941465 on 2026-12-24, held to two cores, with the drawn ring's extracted
-netlist and the other blocks as schematics with estimated wire loads. signoff/pending lists every row and part that is not met, with its reason.
+clone of commit 5b8ed97 on 2026-12-25, on eight cores, with the drawn ring's extracted netlist
+and the other blocks as schematics with estimated wire loads. The whole-circuit benches ramp
+the supply from 0 V, and the junction row is held by the return pump's coupled gates, which
+nothing holds at a level after the ramp. signoff/pending lists every row and part that is not met, with its reason.
 
 The replica ring is drawn by layout/ring.py and passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS.
