@@ -532,10 +532,11 @@ Tie driver pushed below ground at each release
    run and lifted it 0.45 V above VDD. Fix: the short switches sit at run
    and the long always-on devices at the rails, whose middle nodes then
    stay at their rails, and 32 fF on run takes the kick of the tie switches,
-   whose channels follow the restore gates. Run now stays within 20 mV of
-   its rails and rises 2.0, 3.5 and 1.3 ns after the release at tt, ss_cold
-   and ff_hot, against 10.9 ns to the first pulse. The pump bench watches
-   run and both middle nodes.
+   whose channels follow the restore gates. Run and both middle nodes now
+   stay within 40 mV of their rails at tt, ss_cold_rc_low and ff_hot, and
+   run rises 2.0, 3.5 and 1.3 ns after the release at tt, ss_cold and
+   ff_hot, against 10.9 ns to the first pulse (scratch runs of the pump
+   bench, 2026-12-25). The pump bench watches run and both middle nodes.
 
 Return pump
 -----------
