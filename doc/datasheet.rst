@@ -614,6 +614,10 @@ the attempts. The figures below come from the CI run of commit 5b8ed97 on 2026-1
   where the resistor corner is opposite to the MOS corner. The lock still settles within
   3.07 us at both of those crossings (make crossings-lock, 2026-12-23, doc/crossings.rst).
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- CI misses its run-time budget. Held to two cores, the CI run of commit 2941465 took 98.1
-  minutes against 75, and its ngspice runs 182.2 minutes against 120. Every whole-circuit run is within 15 minutes
-  (doc/run_times.rst).
+- CI misses its run-time budget, and may not land on a machine with two cores. Held to two
+  cores, the CI run of commit 2941465 took 98.1 minutes against 75, and its ngspice runs 182.2
+  minutes against 120, with every whole-circuit run within 15 minutes (doc/run_times.rst).
+  A run held to two cores on commit 1339375 was still in its second configuration after 130
+  minutes, past CI's two-hour limit, when it was stopped. The CI run of commit 8e1dbbc on eight
+  cores spent 214.4 ngspice minutes, and its hold and lock at ff_hot took 15.6 and 15.5
+  minutes while other runs shared the machine. No run held to two cores has been made since.

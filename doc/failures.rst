@@ -858,6 +858,18 @@ Run time on two cores after the rebuild
    latches have two states, which is the likely path, not traced further.
    The restart lever was therefore judged on the whole bench at ff_hot.
 
+Two-core CI past two hours after the ramped benches
+   A run of .ci/run held to two cores on a clean clone of commit 1339375 on
+   2026-12-24 was still in signoff/junwell.toml after 130 minutes, past CI's
+   two-hour limit, where commit 2941465 had taken 98.1 minutes. That commit
+   added the power-up bench (11.8 ngspice minutes in the CI run of commit
+   8e1dbbc on eight cores) and started the lock and recover benches from a
+   supply ramp, 0.513 us ahead of EN, and the pump bench's device row came
+   after it.
+   The eight-core run of commit 8e1dbbc spent 214.4 ngspice minutes against
+   182.2 for commit 2941465, with other runs sharing the machine. Not mended
+   yet, and listed as lock_run_time.
+
 A controller bench loop too weak near its floor
    The first run of the stop_short case of the controller bench raised LIMIT
    where the well stops 1 count short of the target, which must lock. Cause:

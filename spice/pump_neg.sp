@@ -5,16 +5,16 @@
 * Arm the enable while the clock is high
 * Two latches in turn make the first pulse start a whole low phase after the enable is
 * latched, so the park switches that it releases are open before any switch gate moves. An
-* inverter and a transmission gate write each latch and a weak keeper holds it. A clocked
-* inverter's stack node floated between writes and was kicked past a rail by its clock. EN low
-* also resets the arm at once, because the pump clock stops low and would otherwise leave the
-* arm's state to the operating point.
+* inverter and a transmission gate write each latch and a weak keeper holds it, so that no node
+* between two series devices floats between writes, where a clock edge would kick it past a
+* rail. EN low also resets the arm at once, because the pump clock stops low and would
+* otherwise leave the arm's state to the operating point.
 xclock_n_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the NMOS, equal edges
 xclock_n_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xarm_pe arm_data en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; with the gate, overpowers the keeper
-xarm_ne arm_data en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xarm_pc armed_n clock_n arm_data vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xarm_nc armed_n clk arm_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_ne arm_data en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, half the PMOS
+xarm_pc armed_n clock_n arm_data vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; transmission gate, as wide as the inverter it passes
+xarm_nc armed_n clk arm_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; its clocks move the latch node in opposite senses
 xarm_data_hold arm_data vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps the fast EN edge from kicking it past a rail
 xarmed_p armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives a keeper and a writer
 xarmed_n armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -26,9 +26,9 @@ xarm_hold armed_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps clock kic
 * Latch the armed enable while the clock is low
 * The gated clock therefore passes only whole pulses.
 xwrite_pe write_data armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; with the gate, overpowers the keeper
-xwrite_ne write_data armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xwrite_pc enable_n clk write_data vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xwrite_nc enable_n clock_n write_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwrite_ne write_data armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, half the PMOS
+xwrite_pc enable_n clk write_data vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; transmission gate, as wide as the inverter it passes
+xwrite_nc enable_n clock_n write_data vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; its clocks move the latch node in opposite senses
 xwrite_data_hold write_data vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps the armed edge from kicking it past a rail
 xlatched_p enable_latched enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives the keeper and a NOR
 xlatched_n enable_latched enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,11 +37,11 @@ xkeep_n enable_n enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.
 xlatch_hold enable_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps clock kicks within the rails
 
 * Gate the clock
-* An inverter of the enable drives the node between the two PMOS, which in a plain NOR floated
-* while the pump was stopped and took each clock edge past VDD.
+* An inverter of the enable drives the node between the two PMOS, which in a plain NOR would
+* float while the pump is stopped and be kicked past VDD by each clock edge.
 xgated_pe gated_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; two in series drive two hold stacks
 xgated_nt gated_top enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, moves only with the enable
-xgated_pc gated clock_n gated_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xgated_pc gated clock_n gated_top vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; as wide as the enable PMOS in series
 xgated_nc gated clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xgated_ne gated enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgated_n_p gated_n gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; drives the wide settle PMOS
@@ -69,7 +69,7 @@ xrelease_pe release_top enable_latched vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=
 xrelease_nt release_top enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xrelease_pp park_switch park_n release_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
 xrelease_ns park_switch park_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-xrelease_ne park_switch enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelease_ne park_switch enable_latched vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, opens the switches as the enable latches
 xrelease_hold release_top vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF, keeps the fast enable edge from kicking it past VDD
 xrelease_n_p park_switch_n park_switch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long, a slow release keeps the shifter kick small
 xrelease_n_n park_switch_n park_switch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, a slow close keeps the shifter kick small
