@@ -47,17 +47,21 @@ save v(vbb) v(lock) v(vsupply) i(vsup) v(xjunwell.ring_clk) v(vdd)
 
 * List every pump junction by the way it forward-biases
 * N+ nodes in the isolated p-well on VBB, p+ nodes in an n-well on VSS, n+ nodes in the
-* substrate, p+ nodes in an n-well on VDD, the return pump's switched n-wells, and the gate
-* of each tie of the negative pump, an n+ node in the isolated p-well of its restore gate.
+* substrate, p+ nodes in an n-well on VDD, the return pump's switched n-wells, the gate of
+* each tie of both pumps, an n+ node in the isolated p-well of its coupled gate, and the
+* return pump's tie wells, whose deep n-wells sit on its drives.
 set below_vbb = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_na xpump_neg.gate_nb xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.clamp_gate xpump_ret.clamp_gate_n )
 set above_vss = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_pa xpump_neg.gate_pb xpump_ret.share_a xpump_ret.share_b xpump_ret.gate_pa xpump_ret.gate_pb xpump_ret.gate_ta xpump_ret.gate_tb )
 set below_vss = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.nwell_a xpump_ret.nwell_b )
-set above_vdd = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.clamp_gate xpump_neg.tie_pa xpump_neg.tie_pb )
+set above_vdd = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.clamp_gate xpump_neg.tie_pa xpump_neg.tie_pb xpump_ret.tie_pa xpump_ret.tie_pb xpump_ret.tie_ta xpump_ret.tie_tb xpump_ret.tie_supply )
 foreach node $below_vbb $above_vss $below_vss $above_vdd
   save v(xjunwell.$node)
 end
 foreach gate pa pb
   save v(xjunwell.xpump_neg.tie_$gate)
+end
+foreach gate pa pb ta tb
+  save v(xjunwell.xpump_ret.tie_$gate)
 end
 
 * Stop after the second window that ends 8 us after EN
@@ -139,6 +143,36 @@ foreach gate pa pb
     let fwd_worst = peak
     let fwd_at = peak_at
     set fwd_node = "xpump_neg.tie_$gate below its gate"
+  end
+end
+foreach gate pa pb ta tb
+  let margin = v(xjunwell.xpump_ret.gate_$gate) - v(xjunwell.xpump_ret.tie_$gate)
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "xpump_ret.tie_$gate below its gate"
+  end
+end
+foreach gate pa tb
+  let margin = v(xjunwell.xpump_ret.gate_$gate) - v(xjunwell.xpump_ret.drive_pa)
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "tie well of xpump_ret.gate_$gate above xpump_ret.drive_pa"
+  end
+end
+foreach gate pb ta
+  let margin = v(xjunwell.xpump_ret.gate_$gate) - v(xjunwell.xpump_ret.drive_pb)
+  meas tran peak max margin from=513n to=$&run_end
+  meas tran peak_at max_at margin from=513n to=$&run_end
+  if peak > fwd_worst
+    let fwd_worst = peak
+    let fwd_at = peak_at
+    set fwd_node = "tie well of xpump_ret.gate_$gate above xpump_ret.drive_pb"
   end
 end
 let fwd_mv = 1e3*fwd_worst

@@ -64,6 +64,8 @@ save v(vbb) v(vdd_block) i(vsense) i(vport) v(clk)
 + v(xdut.share_a) v(xdut.share_b) v(xdut.gate_pa) v(xdut.gate_pb)
 + v(xdut.gate_ta) v(xdut.gate_tb) v(xdut.drive_pa) v(xdut.drive_pb) v(xdut.nwell_a) v(xdut.nwell_b)
 + v(xdut.clamp_gate) v(xdut.clamp_gate_n)
++ v(xdut.tie_pa) v(xdut.tie_pb) v(xdut.tie_ta) v(xdut.tie_tb) v(xdut.tie_supply)
++ v(xdut.run) v(xdut.run_up) v(xdut.run_down) v(xdut.stop) v(xdut.stop_up)
 + @m.xdut.xswitch_pa.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xswitch_pb.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xswitch_ta.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -87,8 +89,10 @@ let overlap_charge = 0
 * enable is latched, so the first cycle of the clock is not counted. The junctions of the
 * switches, their gates and wells are watched: p+ nodes in n-wells on VSS forward-bias above
 * 0 V, p+ nodes of the transfer switches above their switched n-wells, those n-wells and the
-* coupled drives below 0 V, and n+ nodes in the p-well below VBB. The internal nodes of the
-* ordering logic are not watched yet. The overlap is the charge that flows from VSS
+* coupled drives below 0 V, and n+ nodes in the p-well below VBB. So are the ties: each tie
+* gate below its coupled gate or above VDD, each tie well above the drive that holds its deep
+* n-well, and the tie driver's nodes past either rail. The internal nodes of the ordering logic
+* are not watched yet. The overlap is the charge that flows from VSS
 * into VBB through the restore and the transfer switch of one branch at once. The kit's model
 * gives each switch's drain current as a magnitude, so its direction is taken from the
 * terminal voltages.
@@ -107,7 +111,13 @@ foreach tag 005 045 100
   let above_well = max(max(v(xdut.share_a) - v(xdut.nwell_a), v(xdut.share_b) - v(xdut.nwell_b)), v(vbb) - min(v(xdut.nwell_a), v(xdut.nwell_b)))
   let drive_out = -min(min(v(xdut.drive_pa), v(xdut.drive_pb)), min(v(xdut.nwell_a), v(xdut.nwell_b)))
   let below_well = max(v(vbb) - v(xdut.clamp_gate), v(vbb) - v(xdut.clamp_gate_n))
-  let forward = max(max(above_ground, above_well), max(drive_out, below_well))
+  let tie_below = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.gate_ta) - v(xdut.tie_ta), v(xdut.gate_tb) - v(xdut.tie_tb)))
+  let tie_above = max(max(v(xdut.tie_pa), v(xdut.tie_pb)), max(max(v(xdut.tie_ta), v(xdut.tie_tb)), v(xdut.tie_supply))) - v(vdd_block)
+  let tie_well = max(max(v(xdut.gate_pa), v(xdut.gate_tb)) - v(xdut.drive_pa), max(v(xdut.gate_pb), v(xdut.gate_ta)) - v(xdut.drive_pb))
+  let driver_high = max(max(max(v(xdut.run), v(xdut.run_up)), max(v(xdut.run_down), v(xdut.stop))), v(xdut.stop_up)) - v(vdd_block)
+  let driver_low = -min(min(min(v(xdut.run), v(xdut.run_up)), min(v(xdut.run_down), v(xdut.stop))), min(v(xdut.stop_up), v(xdut.tie_supply)))
+  let tie_out = max(max(tie_below, tie_above), max(tie_well, max(driver_high, driver_low)))
+  let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), tie_out)
   meas tran fwd_run max forward from=100n to=230n
   let fwd_worst = max(fwd_worst, fwd_run)
   let restore_a = @m.xdut.xswitch_pa.msky130_fd_pr__pfet_g5v0d10v5[id]*(v(xdut.share_a) lt 0)
@@ -179,7 +189,13 @@ foreach rate 111 011 001
         let above_well = max(max(v(xdut.share_a) - v(xdut.nwell_a), v(xdut.share_b) - v(xdut.nwell_b)), v(vbb) - min(v(xdut.nwell_a), v(xdut.nwell_b)))
         let drive_out = -min(min(v(xdut.drive_pa), v(xdut.drive_pb)), min(v(xdut.nwell_a), v(xdut.nwell_b)))
         let below_well = max(v(vbb) - v(xdut.clamp_gate), v(vbb) - v(xdut.clamp_gate_n))
-        let forward = max(max(above_ground, above_well), max(drive_out, below_well))
+        let tie_below = max(max(v(xdut.gate_pa) - v(xdut.tie_pa), v(xdut.gate_pb) - v(xdut.tie_pb)), max(v(xdut.gate_ta) - v(xdut.tie_ta), v(xdut.gate_tb) - v(xdut.tie_tb)))
+        let tie_above = max(max(v(xdut.tie_pa), v(xdut.tie_pb)), max(max(v(xdut.tie_ta), v(xdut.tie_tb)), v(xdut.tie_supply))) - v(vdd_block)
+        let tie_well = max(max(v(xdut.gate_pa), v(xdut.gate_tb)) - v(xdut.drive_pa), max(v(xdut.gate_pb), v(xdut.gate_ta)) - v(xdut.drive_pb))
+        let driver_high = max(max(max(v(xdut.run), v(xdut.run_up)), max(v(xdut.run_down), v(xdut.stop))), v(xdut.stop_up)) - v(vdd_block)
+        let driver_low = -min(min(min(v(xdut.run), v(xdut.run_up)), min(v(xdut.run_down), v(xdut.stop))), min(v(xdut.stop_up), v(xdut.tie_supply)))
+        let tie_out = max(max(tie_below, tie_above), max(tie_well, max(driver_high, driver_low)))
+        let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), tie_out)
         meas tran fwd_run max forward from=95n to=$run_end
         let fwd_worst = max(fwd_worst, fwd_run)
         if $rate eq 001

@@ -487,8 +487,16 @@ driven to VDD while its branch restores, so the idle switch stays off at every w
 each rate moves the well by the same share of its level. The return pump also holds the zero
 clamp, which pulls the well from -1.0 V to within 10 mV of ground in 189 to 195 ns (pump_ret
 bench, CI run of commit 2941465). Two latches pass the enable only just after a falling clock
-edge, so the pump starts with a whole pulse even against a running clock. It has 54 MOSFETs
-and no kit cell.
+edge, so the pump starts with a whole pulse even against a running clock, and EN low clears
+both at once. While the pump is stopped, and from power-up, each restore and transfer gate is
+tied to ground by a thick NMOS in an isolated p-well of its own. The ties open half a clock
+period ahead of the first pulse and close a few nanoseconds after the stopped drives are high
+again, and a dummy NMOS on each gate gives back the charge that the opening tie leaves on it.
+A stopped pump's transfer gates thus rest at ground, and they reach VBB within the first
+cycles. Its junctions stay within 75.4 mV in the pump bench and within 73.6 mV after a supply
+ramp, at tt, ss_cold and ff_hot and at the crossings of 1.71 and 1.89 V with -40 and 85 C
+(scratch runs of the pump and power-up benches, 2026-12-25). It has 79 MOSFETs and no kit
+cell.
 
 Controller
 ----------
@@ -585,26 +593,23 @@ Unmet rows and known limits
 signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
 the attempts. The figures below come from the CI run of commit 5b8ed97 on 2026-12-25.
 
-- The return pump's coupled gates forward-bias junctions from power-up. Its restore and
-  transfer gates are coupled from drives that rest high while it is stopped, so a supply ramp
-  lifts them, and nothing gives them a level. A K = 60 lock never runs the return pump, so
-  after the 100 ns ramp of the lock and recover benches the p+ nodes on those gates stay
-  forward-biased by 784, 901 and 619 mV at tt, ss_cold and ff_hot through the whole run. The
-  power-up bench gives the same, and its return pump row and both whole-circuit junction rows
-  are unmet.
 - Some negative pump junctions still pass 100 mV with fast transistors. When the pump is first
   released from a well at 0 V, branch_b floats between its restore switch opening and its
   transfer switch closing, and both gate edges kick it above ground. The pump bench gives
-  100.6 mV in its start from 0 V at ff_hot, and the power-up bench 101.2 and 108.8 mV after
-  the 100 ns and 20 us ramps at ff_hot, at the same moment of the first release. At a well of
-  0 V the branch's two rails coincide, so any kick forward-biases a junction. Every other
+  100.6 mV in its start from 0 V at ff_hot, and the power-up bench 101.2 and 108.9 mV after
+  the 100 ns and 20 us ramps at ff_hot, at the same moment of the first release. The same
+  release sets the junction rows of the lock and recover benches at ff_hot, 106.9 and
+  107.2 mV, while they stay within 100 mV at tt and ss_cold. At a well of 0 V the
+  branch's two rails coincide, so any kick forward-biases a junction. At the crossings of
+  1.71 and 1.89 V with -40 and 85 C the power-up bench gave up to 109.0 mV with ff transistors
+  and 101.5 mV with tt transistors at 1.89 V (scratch runs, 2026-12-25). Every other
   junction row of the pump bench is met at every corner and crossing, the open-circuit run on
   a 1 pF well and the restart after 13 us stopped included, and no 1.8 V device of the pump
   holds more than 1.90 V for 5 ns.
 - The pump benches watch the junctions of the switches, their gates, plates, drives and
-  level shifters. In the negative pump they also watch the data nodes of its latch writers,
-  the middle nodes of its clock gate and park release, and its tie driver, but not the other
-  internal nodes of the ordering logic of either pump. A probe of the return pump at ff_hot on
+  level shifters, and the ties of both pumps with their drivers. In the negative pump they
+  also watch the data nodes of its latch writers and the middle nodes of its clock gate and
+  park release, but not the other internal nodes of the ordering logic of either pump. A probe of the return pump at ff_hot on
   2026-12-24 saw two NMOS stack nodes 0.27 to 0.33 V below ground and two delay outputs about
   350 mV above VDD for a fraction of a nanosecond. A probe of the negative pump at tt,
   ss_cold_rc_low and ff_hot on 2026-12-25 saw two PMOS stack nodes of its phase logic up to

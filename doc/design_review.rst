@@ -344,7 +344,7 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
    * - U1
      - After a supply ramp, idle pumps' coupled gates sat 0.5 to 0.9 V above ground.
      - forward bias from power-up
-     - Negative pump's restore gates are tied while parked, the return pump's not yet.
+     - Both pumps' restore gates and the return pump's transfer gates are tied to ground while stopped.
      - Power-up, lock and recover benches, in CI.
    * - U2
      - Floating stack nodes of the negative pump's logic held a 1.8 V device at 2.4 V.

@@ -701,8 +701,65 @@ Coupled gates lifted by a supply ramp (three attempts)
    corners, but at ss_cold_rc_low the ties' wells and gates cut four steps to
    0.87 to 0.97%, where the same block without the ties gave 1.00% and up,
    since the restore switch has about 0.25 V of overdrive there. Coupling of 58 fF brought the deep steps
-   back but left the shallow ones at 0.96 to 0.99%. The return pump stays as
-   it was, and the power-up rows of the return pump stay listed.
+   back but left the shallow ones at 0.96 to 0.99%. The return pump was left
+   as it was, and its power-up row stayed listed, until the ties below.
+
+Ties on the return pump's coupled gates
+   Each restore and transfer gate of the return pump is now tied to ground
+   while the pump is stopped by a thick NMOS in an isolated p-well of its
+   own, whose gate sits at VDD while the pump is stopped and follows the
+   coupled gate while it runs, as in the negative pump. The arm latch
+   releases the ties a half clock period ahead of the first pulse. These
+   attempts were run in scratch runs of the power-up bench with its 100 ns
+   ramp alone, of the pump bench and of a bench of one tie, on 2026-12-25.
+
+   1. Ties as in the negative pump, with their deep n-wells on VDD. Every
+      gate sat at 0 V at EN, but the release lifted the gates 54 to 91 mV
+      above ground at ff_hot, and 121 mV with the first pulse. As the
+      follower switch closes, the tie gate's charge and the follower's own
+      channel run into the gate. The bench of one tie gave 89 mV, and 43 mV
+      with the tie gate already at 0 V.
+   2. A slower release, with run rising over 30 ns or a longer follower,
+      lifted the gates 99 to 209 mV, because the tie-up and the follower
+      conducted together and passed current from VDD into the gate. A weaker
+      tie-up (L = 4 and 8 um) left 122 to 135 mV.
+   3. A dummy NMOS on each gate, on while the pump is stopped and opened as
+      the followers close, gave the charge back, 23 to 37 mV with W = 1.26 um
+      in the bench of one tie. At the stop the restore gates then rose 77 to
+      100 mV at ff_hot, because the tie-ups opened while the followers still
+      conducted and the dummies closed before the ties held.
+   4. A tie-up signal of its own, which rose first and fell last, let run
+      open the followers before a cut drive pulse had ended. The tie gates
+      were then left up to 0.49 V below their coupled gates.
+   5. One long supply device for all four tie-ups, with the dummies on a
+      slow node of low threshold, held every gate within 47 mV at tt,
+      ss_cold and ff_hot. The opening tie-ups, however, lifted their shared
+      node and the tie gates 105 to 123 mV above VDD. Fix: 32 fF on the
+      shared node, which left 47 mV at tt.
+
+   EN now also clears the enable latch, so that a stop ends the pulse under
+   way at once and the ties close only after both drives are high again. The
+   deep n-well of each tie well sits on the drive that couples its gate, so
+   the well adds to the coupling. With the ties, the pump bench at
+   ss_cold_rc_low gave 0.952% for the deep step at 50 MHz and 0.996 and
+   0.974% for the shallow and deep steps at rate 111, where the pump without
+   ties gave 1.128, 1.016 and 1.150%. Wider cross-coupled transfer PMOS
+   (W = 1 um) or 39 fF of transfer coupling alone left one or two steps at
+   0.98 to 1.00%. With 39 fF of transfer coupling and 58 fF of restore
+   coupling every step at ss_cold_rc_low is 1.004% or more, and none passes
+   1.573% at ff_hot_rc_high_low_supply. A last run of the power-up bench
+   found the tie driver's middle node run_up 82 mV above VDD at the stop at
+   tt, 1.89 V and 85 C, kicked by the opening switch. Its always-on PMOS is
+   now W = 0.84 um and L = 1 um, whose channel holds the node, 53 mV.
+
+   The power-up bench now gives 59.8, 67.6 and 59.6 mV for the return pump
+   at tt, ss_cold and ff_hot, and 53.4 to 73.6 mV at the twelve crossings of
+   1.71 and 1.89 V with -40 and 85 C for tt, ss with high R and C and ff
+   with low R and C. The pump bench gives 51.2, 64.2 and 49.4 mV in its step
+   runs and 46.8 to 75.4 mV at those crossings and the five of
+   signoff/crossings.toml, with every step between 1.004 and 1.573% (scratch
+   runs of both benches on the committed circuit, 2026-12-25). The block has
+   79 MOSFETs in place of 54.
 
 Benches
 -------

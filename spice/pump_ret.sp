@@ -8,10 +8,10 @@ xclock_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 cw_clock_n clock_n vss 1f ; estimated wire
 
 * Arm the enable while the clock is high
-* A clocked inverter writes each latch and a weak keeper holds it. EN low also clears the arm
-* in either phase, so that the stopped pump holds no state that a level does not set, even
-* with the clock at rest. EN falling while the clock is low therefore ends that pulse of drive
-* b early, on the enable's falling edge.
+* A clocked inverter writes each latch and a weak keeper holds it. EN low also clears both
+* latches in either phase, so that the stopped pump holds no state that a level does not set,
+* even with the clock at rest. EN falling therefore ends the pulse under way early, on the
+* enable's falling edge, and the ties below close only after both drives are high again.
 xarm_pc arm_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
 xarm_pe armed_n en arm_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xarm_ne armed_n en arm_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
@@ -40,6 +40,7 @@ xenable_p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=
 xenable_n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, falls within a nanosecond, and ends a cut pulse of drive b within 75 mV of ground
 xkeep_p enable_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
 xkeep_n enable_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
+xenable_clear enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
 cw_write_p write_p vss 0.5f ; estimated wire
 cw_write_n write_n vss 0.5f ; estimated wire
 cw_enable_n enable_n vss 1f ; estimated wire
@@ -58,6 +59,7 @@ xdrive_a4 drive_pa late_b stack_a1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0
 xdrive_a5 stack_a1 enable stack_a2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdrive_a6 stack_a2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 cw_drive_pa drive_pa vss 3f ; estimated wire
+cw_deep_a drive_pa vss 5f ; estimated deep n-well of the tie wells of gate_pa and gate_tb
 
 xdrive_b1 drive_pb clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; as drive a
 xdrive_b2 drive_pb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
@@ -66,6 +68,7 @@ xdrive_b4 drive_pb late_a stack_b1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0
 xdrive_b5 stack_b1 enable stack_b2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xdrive_b6 stack_b2 clock_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 cw_drive_pb drive_pb vss 3f ; estimated wire
+cw_deep_b drive_pb vss 5f ; estimated deep n-well of the tie wells of gate_pb and gate_ta
 
 * Delay each drive into the other
 * The first inverter also drives the n-well of its own branch's transfer switch, so it is
@@ -87,22 +90,86 @@ xlate_nb late_b nwell_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 cw_late_b late_b vss 1f ; estimated wire
 
 * Couple restore gates below ground
-xcouple_pa drive_pa gate_pa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 8 fF of gate, for drive at ss_cold
-xcouple_pb drive_pb gate_pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcouple_pa drive_pa gate_pa sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; 58 fF against 8 fF of gate and 4 fF of tie, for drive at ss_cold_rc_low
+xcouple_pb drive_pb gate_pb sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 xrestore_pa gate_pa gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_pb gate_pb gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_gate_pa gate_pa vss 1f ; estimated wire
 cw_gate_pb gate_pb vss 1f ; estimated wire
 
+* Tie restore gates to ground while stopped
+* Both drives are high while the pump is stopped, so a supply ramp lifts every coupled gate,
+* and the cross-coupled pairs, which pull a gate only toward its rest level, leave it there.
+* Each restore and transfer gate therefore has an isolated p-well of its own with a thick NMOS
+* to VSS. Its gate sits at VDD while the pump is stopped and is switched onto the coupled gate
+* itself while the pump runs, so that it stays off however far the gate swings. The deep
+* n-well of each tie well sits on the drive that couples its gate, so that the well adds to
+* the coupling where a deep n-well on VDD would load the gate.
+xtie_pa gate_pa tie_pa vss gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_up_pa tie_pa run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_down_pa tie_pa run gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_dummy_pa gate_pa stop gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_well_pa gate_pa drive_pa well_junction area=9 perim=12 ; three NMOS with a tap
+cw_tie_pa tie_pa vss 0.5f ; estimated wire
+xtie_pb gate_pb tie_pb vss gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_up_pb tie_pb run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_down_pb tie_pb run gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_dummy_pb gate_pb stop gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_well_pb gate_pb drive_pb well_junction area=9 perim=12 ; three NMOS with a tap
+cw_tie_pb tie_pb vss 0.5f ; estimated wire
+
+* Release the ties a half clock period ahead of the first pulse
+* run follows the arm latch, which is set while the clock is high, one half period before the
+* enable starts drive b. It rises within about 4 ns and falls over about 8 ns, after a stopped
+* drive is high again. Each follower switch closes before its tie-up opens, and the tie-ups
+* share one long supply device, so that the overlap passes almost no charge from VDD into a
+* gate. Its short switches sit at run and its long always-on devices at the rails.
+xrun_slow_p run_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; always on, releases within about 4 ns, its channel holds run_up as xrun_p opens
+xrun_p run armed_n run_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto run
+xrun_n run armed_n run_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto run
+xrun_slow_n run_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, closes the ties after the drives rise
+xrun_hold run vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against the gates of eight switches
+cw_run run vss 1f ; estimated wire
+xtie_limit tie_supply vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, about 1 uA for all four tie-ups
+xtie_supply_hold tie_supply vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF, without it the opening tie-ups lift tie_supply 120 mV above VDD
+cw_tie_supply tie_supply vss 1f ; estimated wire
+
+* Cancel the follower switches' charge
+* A closing follower switch draws its channel from the gate, and the tie gate's charge runs
+* into it, which left a released gate up to 90 mV above ground at ff_hot. A dummy NMOS on each
+* gate, on while the pump is stopped, gives that charge back as stop falls with run rising. stop
+* has a low threshold and rises slowly, so that the dummies close after the ties do.
+xstop_slow_p stop_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak
+xstop_p stop run stop_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xstop_n stop run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; wide, low threshold, falls with the followers closing
+xstop_hold stop vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF, holds stop against the edges of run
+cw_stop stop vss 1f ; estimated wire
+
 * Couple transfer gates below the well
-* Each gate rests at VBB and falls about 1.45 V below it. The PMOS channel charge leaves the
-* well slightly more negative each cycle, where an NMOS switch would lift it above ground.
-xcouple_ta drive_pb gate_ta sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against 6 fF of gate, for full drive at -1 V
-xcouple_tb drive_pa gate_tb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Each gate of the running pump rests at VBB and falls about 1.45 V below it. The PMOS channel
+* charge leaves the well slightly more negative each cycle, where an NMOS switch would lift it
+* above ground. A stopped pump ties both gates to ground, and the cross-coupled pair takes
+* each back to VBB within the first cycles.
+xcouple_ta drive_pb gate_ta sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; 39 fF against 6 fF of gate and 4 fF of tie, for full drive at -1 V
+xcouple_tb drive_pa gate_tb sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xrestore_ta gate_ta gate_tb vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_tb gate_tb gate_ta vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_gate_ta gate_ta vss 1f ; estimated wire
 cw_gate_tb gate_tb vss 1f ; estimated wire
+
+* Tie transfer gates to ground while stopped
+xtie_ta gate_ta tie_ta vss gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_up_ta tie_ta run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_down_ta tie_ta run gate_ta gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_dummy_ta gate_ta stop gate_ta gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_well_ta gate_ta drive_pb well_junction area=9 perim=12 ; three NMOS with a tap
+cw_tie_ta tie_ta vss 0.5f ; estimated wire
+xtie_tb gate_tb tie_tb vss gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_up_tb tie_tb run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_down_tb tie_tb run gate_tb gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
+xtie_dummy_tb gate_tb stop gate_tb gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_well_tb gate_tb drive_pa well_junction area=9 perim=12 ; three NMOS with a tap
+cw_tie_tb tie_tb vss 0.5f ; estimated wire
 
 * Share branch capacitors with the well
 * Each branch takes C x VBB from the well once a cycle, 2 x 131 fF into 20 pF or 1.3% of

@@ -85,7 +85,7 @@ runs that cover them, and doc/failures.rst each design failure with its cause an
 | reset test: unknown output bits of 12,749 | 0, at least 10 checked | 0 |  |  | met |
 | routed controller: setup and hold slack, 5% derate | at least 0 ns | 0.422, 0.124 ns |  |  | met |
 | routed controller: route violations | 0 | 0 |  |  | met |
-| pump junction forward voltage, whole circuit | at most 100 mV | 784 mV | 901 mV | 619 mV | not met |
+| pump junction forward voltage, whole circuit | at most 100 mV | 98.0 mV | 85.5 mV | 106.9 mV | not met at ff_hot |
 | model: K sweep 0 to 63, draws with neither LOCK nor LIMIT | 0 | 0 | 0 | 0 | met |
 | model: K sweep 0 to 63, LIMIT with the target within reach | 0 | 0 | 0 | 0 | met |
 
@@ -93,8 +93,8 @@ The controller's rows run once and stand in the tt column, and the flow's slack 
 over its slow and fast corners. Every figure above comes from the run of `.ci/run` on a clean
 clone of commit 5b8ed97 on 2026-12-25, on eight cores, with the drawn ring's extracted netlist
 and the other blocks as schematics with estimated wire loads. The whole-circuit benches ramp
-the supply from 0 V, and the junction row is held by the return pump's coupled gates, which
-nothing holds at a level after the ramp. signoff/pending lists every row and part that is not met, with its reason.
+the supply from 0 V, and the junction row misses at ff_hot, where the negative pump's first
+release from a well at 0 V kicks one branch above ground. signoff/pending lists every row and part that is not met, with its reason.
 
 The replica ring is drawn by layout/ring.py and passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS.
