@@ -150,9 +150,10 @@ crosses into the REF domain, and the next pump is chosen from the error e = targ
      - return
 
 If EN falls before PCODE_VALID, the controller returns to idle with the clamp closed, and
-the next EN rise starts a new count. If EN falls later, the window under way finishes, then
-both pumps and the ring stop and the well holds on its own capacitance. PCODE and the target
-are kept. After 256 REF periods of hold the ring runs for 2 clearing periods and one refresh
+the next EN rise starts a new count. If EN falls later, the pumps stop about two REF periods
+after it, because the controller enables them only while its synchronised EN is high. The
+window under way then finishes its count with no pump, the ring stops, and the well holds on
+its own capacitance. PCODE and the target are kept. After 256 REF periods of hold the ring runs for 2 clearing periods and one refresh
 window, so a refresh starts every 276 REF periods (13.8 us). When EN rises again, the ring
 runs its 2 clearing periods and tracking resumes without a new PCODE. The pump of a refresh
 window and of the first window after resume is chosen from the last count before the hold.
@@ -275,6 +276,11 @@ signoff/ring.toml. A figure that misses its limit is marked unmet. The rows of t
 the crossings of the specification's ranges are in doc/crossings.rst.
 
 .. include:: results_table.rst
+
+The power row is the VDD power of the blocks on transistors and of the controller's output
+buffers, averaged from EN to 8 us. The controller's logic runs in d_cosim and draws no VDD
+current in that run, so the row leaves it out. The Controller section gives the flow's
+estimate for the logic.
 
 In the CI run of commit 5b8ed97 the controller bench made 628 checks with 0 failures, and the reset test checked
 12,749 output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
