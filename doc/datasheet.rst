@@ -499,7 +499,7 @@ tied to ground by a thick NMOS in an isolated p-well of its own. The ties open h
 period ahead of the first pulse and close a few nanoseconds after the stopped drives are high
 again, and a dummy NMOS on each gate gives back the charge that the opening tie leaves on it.
 A stopped pump's transfer gates thus rest at ground, and they reach VBB within the first
-cycles. Its junctions stay within 75.4 mV in the pump bench and within 73.6 mV after a supply
+cycles. Its junctions stay within 75.4 mV in the pump bench and within 74.2 mV after a supply
 ramp, at tt, ss_cold and ff_hot and at the crossings of 1.71 and 1.89 V with -40 and 85 C
 (scratch runs of the pump and power-up benches, 2026-12-25). It has 79 MOSFETs and no kit
 cell.
@@ -607,11 +607,17 @@ the attempts. The figures below come from the CI run of commit 5b8ed97 on 2026-1
   release sets the junction rows of the lock and recover benches at ff_hot, 106.9 and
   107.2 mV, while they stay within 100 mV at tt and ss_cold. At a well of 0 V the
   branch's two rails coincide, so any kick forward-biases a junction. At the crossings of
-  1.71 and 1.89 V with -40 and 85 C the power-up bench gave up to 109.0 mV with ff transistors
-  and 101.5 mV with tt transistors at 1.89 V (scratch runs, 2026-12-25). Every other
+  1.71 and 1.89 V with -40 and 85 C the power-up bench gave up to 110.8 mV with ff transistors
+  and 101.6 mV with tt transistors at 1.89 V (scratch runs, 2026-12-25). Every other
   junction row of the pump bench is met at every corner and crossing, the open-circuit run on
   a 1 pF well and the restart after 13 us stopped included, and no 1.8 V device of the pump
   holds more than 1.90 V for 5 ns.
+- The return pump's steps at ss_cold_rc_low, slow transistors with low capacitors, fall to
+  0.952% at -1.0 V at 50 MHz and to 0.996 and 0.974% at rate 111, against 1.0%. The ties on
+  its gates load them, and a transfer gate restarts from ground after a stop. Stronger
+  coupling brought these steps back but lifted the slow step of the loop model at tt past its
+  2 counts, so the three rows stay listed. Every other step is met at every corner and
+  crossing.
 - The pump benches watch the junctions of the switches, their gates, plates, drives and
   level shifters, and the ties of both pumps with their drivers. In the negative pump they
   also watch the data nodes of its latch writers and the middle nodes of its clock gate and

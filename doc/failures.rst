@@ -746,20 +746,30 @@ Ties on the return pump's coupled gates
    ties gave 1.128, 1.016 and 1.150%. Wider cross-coupled transfer PMOS
    (W = 1 um) or 39 fF of transfer coupling alone left one or two steps at
    0.98 to 1.00%. With 39 fF of transfer coupling and 58 fF of restore
-   coupling every step at ss_cold_rc_low is 1.004% or more, and none passes
-   1.573% at ff_hot_rc_high_low_supply. A last run of the power-up bench
+   coupling every step at ss_cold_rc_low was 1.004% or more, and none passed
+   1.573% at ff_hot_rc_high_low_supply, but the CI run of commit dd5ed6a
+   found the model's slow step at tt at 2.001 counts against 2. The stronger
+   coupling also lifts the step at rate 001 at tt, from 1.453 to 1.467% at
+   -0.97 V in the model's block runs, and 39 fF of transfer coupling alone
+   left 1.9997 counts (model bench at tt, 2026-12-25). The loop budget at tt
+   is a row of the three corners, so the coupling is back at 50 and 32 fF,
+   1.991 counts, and the three steps at ss_cold_rc_low that the ties cut
+   below 1.0% are listed in signoff/pending. A last run of the power-up bench
    found the tie driver's middle node run_up 82 mV above VDD at the stop at
    tt, 1.89 V and 85 C, kicked by the opening switch. Its always-on PMOS is
    now W = 0.84 um and L = 1 um, whose channel holds the node, 53 mV.
 
-   The power-up bench now gives 59.8, 67.6 and 59.6 mV for the return pump
-   at tt, ss_cold and ff_hot, and 53.4 to 73.6 mV at the twelve crossings of
+   The power-up bench now gives 59.9, 68.2 and 59.8 mV for the return pump
+   at tt, ss_cold and ff_hot, and 53.6 to 74.2 mV at the twelve crossings of
    1.71 and 1.89 V with -40 and 85 C for tt, ss with high R and C and ff
-   with low R and C. The pump bench gives 51.2, 64.2 and 49.4 mV in its step
-   runs and 46.8 to 75.4 mV at those crossings and the five of
-   signoff/crossings.toml, with every step between 1.004 and 1.573% (scratch
-   runs of both benches on the committed circuit, 2026-12-25). The block has
-   79 MOSFETs in place of 54.
+   with low R and C. The pump bench gives 51.6, 64.2 and 50.0 mV in its step
+   runs and 48.0 to 75.4 mV at the five crossings of signoff/crossings.toml,
+   and every step lies between 1.030 and 1.574% except the three at
+   ss_cold_rc_low, 0.952, 0.996 and 0.974% (scratch runs of both benches on
+   the committed circuit, 2026-12-25). The planted transfer-phase fault now
+   moves the tie well of gate_ta with its coupling capacitor, because with
+   the well left on drive_pb the faulted bench stopped on a time step too
+   small at ss_cold. The block has 79 MOSFETs in place of 54.
 
 Benches
 -------

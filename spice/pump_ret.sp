@@ -90,8 +90,8 @@ xlate_nb late_b nwell_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 cw_late_b late_b vss 1f ; estimated wire
 
 * Couple restore gates below ground
-xcouple_pa drive_pa gate_pa sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; 58 fF against 8 fF of gate and 4 fF of tie, for drive at ss_cold_rc_low
-xcouple_pb drive_pb gate_pb sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xcouple_pa drive_pa gate_pa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF against 8 fF of gate and 4 fF of tie, for drive at ss_cold
+xcouple_pb drive_pb gate_pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrestore_pa gate_pa gate_pb vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_pb gate_pb gate_pa vss vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_gate_pa gate_pa vss 1f ; estimated wire
@@ -108,23 +108,24 @@ cw_gate_pb gate_pb vss 1f ; estimated wire
 xtie_pa gate_pa tie_pa vss gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
 xtie_up_pa tie_pa run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_pa tie_pa run gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
-xtie_dummy_pa gate_pa stop gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_dummy_pa gate_pa stop gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
 xtie_well_pa gate_pa drive_pa well_junction area=9 perim=12 ; three NMOS with a tap
 cw_tie_pa tie_pa vss 0.5f ; estimated wire
 xtie_pb gate_pb tie_pb vss gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
 xtie_up_pb tie_pb run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_pb tie_pb run gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
-xtie_dummy_pb gate_pb stop gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_dummy_pb gate_pb stop gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
 xtie_well_pb gate_pb drive_pb well_junction area=9 perim=12 ; three NMOS with a tap
 cw_tie_pb tie_pb vss 0.5f ; estimated wire
 
 * Release the ties a half clock period ahead of the first pulse
 * run follows the arm latch, which is set while the clock is high, one half period before the
-* enable starts drive b. It rises within about 4 ns and falls over about 8 ns, after a stopped
-* drive is high again. Each follower switch closes before its tie-up opens, and the tie-ups
-* share one long supply device, so that the overlap passes almost no charge from VDD into a
-* gate. Its short switches sit at run and its long always-on devices at the rails.
-xrun_slow_p run_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; always on, releases within about 4 ns, its channel holds run_up as xrun_p opens
+* enable starts drive b. It rises within a few nanoseconds and falls more slowly, so that the
+* ties close only after a stopped drive is high again. Each follower switch closes before its
+* tie-up opens, and the tie-ups share one long supply device, so that the overlap passes
+* almost no charge from VDD into a gate. The driver's short switches sit at run and its long
+* always-on devices at the rails.
+xrun_slow_p run_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; always on, its channel holds run_up as xrun_p opens
 xrun_p run armed_n run_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto run
 xrun_n run armed_n run_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto run
 xrun_slow_n run_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, closes the ties after the drives rise
@@ -138,7 +139,8 @@ cw_tie_supply tie_supply vss 1f ; estimated wire
 * A closing follower switch draws its channel from the gate, and the tie gate's charge runs
 * into it, which left a released gate up to 90 mV above ground at ff_hot. A dummy NMOS on each
 * gate, on while the pump is stopped, gives that charge back as stop falls with run rising. stop
-* has a low threshold and rises slowly, so that the dummies close after the ties do.
+* has a low threshold and rises slowly, so that the dummies turn on again only after the ties
+* hold.
 xstop_slow_p stop_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak
 xstop_p stop run stop_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xstop_n stop run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; wide, low threshold, falls with the followers closing
@@ -150,8 +152,8 @@ cw_stop stop vss 1f ; estimated wire
 * charge leaves the well slightly more negative each cycle, where an NMOS switch would lift it
 * above ground. A stopped pump ties both gates to ground, and the cross-coupled pair takes
 * each back to VBB within the first cycles.
-xcouple_ta drive_pb gate_ta sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; 39 fF against 6 fF of gate and 4 fF of tie, for full drive at -1 V
-xcouple_tb drive_pa gate_tb sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcouple_ta drive_pb gate_ta sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against 6 fF of gate and 4 fF of tie, for full drive at -1 V, more lifts the slow step at tt past the loop budget
+xcouple_tb drive_pa gate_tb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrestore_ta gate_ta gate_tb vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, only tops up
 xrestore_tb gate_tb gate_ta vbb vss sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_gate_ta gate_ta vss 1f ; estimated wire
@@ -161,13 +163,13 @@ cw_gate_tb gate_tb vss 1f ; estimated wire
 xtie_ta gate_ta tie_ta vss gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
 xtie_up_ta tie_ta run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_ta tie_ta run gate_ta gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
-xtie_dummy_ta gate_ta stop gate_ta gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_dummy_ta gate_ta stop gate_ta gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
 xtie_well_ta gate_ta drive_pb well_junction area=9 perim=12 ; three NMOS with a tap
 cw_tie_ta tie_ta vss 0.5f ; estimated wire
 xtie_tb gate_tb tie_tb vss gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
 xtie_up_tb tie_tb run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_tb tie_tb run gate_tb gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
-xtie_dummy_tb gate_tb stop gate_tb gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; three follower channels, cancels the release kick
+xtie_dummy_tb gate_tb stop gate_tb gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
 xtie_well_tb gate_tb drive_pa well_junction area=9 perim=12 ; three NMOS with a tap
 cw_tie_tb tie_tb vss 0.5f ; estimated wire
 
