@@ -149,15 +149,15 @@ commit dd5ed6a, with the stronger coupling below.
 - With 58 fF of restore and 39 fF of transfer coupling the return pump met every row at
   every crossing, its steps between 1.004 and 1.573%, but that coupling lifted the loop model's
   slow step at tt past its 2 counts, and the coupling is back at 50 and 32 fF. Scratch runs of
-  the pump bench on the committed circuit then give 0.952% for the deep step at 50 MHz and
+  the pump bench on the circuit of commit 07e2201 give 0.952% for the deep step at 50 MHz and
   0.996 and 0.974% for the steps at rate 111 at ss_cold_rc_low, against 1.0%, which
   signoff/pending lists. Every other row is met at every crossing, its worst junction is
   75.4 mV at ss_cold_rc_low, and the highest step is 1.574% at ff_hot_rc_high_low_supply.
 - Scratch runs of the same day also took the pump bench and the power-up bench to the twelve
   crossings of 1.71 and 1.89 V with -40 and 85 C for tt, ss with high R and C and ff with low
-  R and C, with the stronger coupling. The pump bench met every row there, with junctions of
-  46.8 to 65.5 mV and steps of 1.054 to 1.573%. On the committed circuit the power-up bench
-  gave 53.6 to 74.2 mV for the return pump there, and up to 110.8 mV for the negative pump
+  R and C, on the circuit of commit 07e2201. The pump bench met every row there, with junctions of
+  47.6 to 66.2 mV and steps of 1.052 to 1.564%. The power-up bench gave 53.6 to 74.2 mV for
+  the return pump there, and up to 110.8 mV for the negative pump
   with ff transistors and 101.6 mV with tt transistors at 1.89 V, the first release of the
   negative pump that signoff/pending lists.
 - The negative pump's figures did not change. Its worst junction is 96.9 mV at

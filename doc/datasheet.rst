@@ -14,7 +14,7 @@ buffers are simulated as schematics with estimated wire loads. The controller is
 SystemVerilog. In the whole-circuit benches it runs in ngspice through d_cosim and Icarus
 Verilog, and it is taken through the kit's OpenROAD flow on its own. Each table says which
 netlist and which run its figures come from. The results table, the lock plot, the pump
-figures and the known limits come from the run of `.ci/run` on a clean clone of commit 5b8ed97
+figures and the known limits come from the run of `.ci/run` on a clean clone of commit 07e2201
 on 2026-12-25, on eight cores. The tables that name the CI run of commit 2941465 come from the
 run of `.ci/run` on a clean clone of that commit on 2026-12-24, held to two cores, and have not
 been made again since the pumps' later changes. Each run ran `signoff run` on every
@@ -258,7 +258,7 @@ Lock at the typical corner
 
 The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py.
 `make lock-plot` runs the bench and draws it. This plot was drawn by doc/plot_lock.py from the
-lock bench at tt in the CI run of commit 5b8ed97 on 2026-12-25. The bench ramps the supply
+lock bench at tt in the CI run of commit 07e2201 on 2026-12-25. The bench ramps the supply
 from 0 V over 100 ns, releases RST_N at 300 ns and raises EN at 513 ns, and the time axis
 starts at the ramp. PCODE is 129 and the target 120. The count settles within 2 counts of the
 target 3.01 us after EN, and LOCK rises at 3.91 us. The negative pump's windows carry the well
@@ -282,7 +282,7 @@ buffers, averaged from EN to 8 us. The controller's logic runs in d_cosim and dr
 current in that run, so the row leaves it out. The Controller section gives the flow's
 estimate for the logic.
 
-In the CI run of commit 5b8ed97 the controller bench made 628 checks with 0 failures, and the reset test checked
+In the CI run of commit 07e2201 the controller bench made 628 checks with 0 failures, and the reset test checked
 12,749 output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
 The netlist column says what each bench simulates. signoff's own table calls every figure of
 this configuration a schematic figure, because the configuration is of kind models, but the
@@ -485,7 +485,7 @@ middle node of the clock gate and of the park release, so none of these nodes fl
 terminals for 5 ns at tt, ss_cold and ff_hot, against the kit's 1.95 V. It has 103 MOSFETs
 and no kit cell. Its open-circuit level is -1.40, -1.36 and -1.42 V at tt, ss_cold and
 ff_hot, and it moves the well by 5.2, 5.6 and 4.7 mV a cycle at -0.45 V (pump_neg bench,
-CI run of commit 5b8ed97).
+CI run of commit 07e2201).
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
@@ -597,14 +597,14 @@ Unmet rows and known limits
 ---------------------------
 
 signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
-the attempts. The figures below come from the CI run of commit 5b8ed97 on 2026-12-25.
+the attempts. The figures below come from the CI run of commit 07e2201 on 2026-12-25.
 
 - Some negative pump junctions still pass 100 mV with fast transistors. When the pump is first
   released from a well at 0 V, branch_b floats between its restore switch opening and its
   transfer switch closing, and both gate edges kick it above ground. The pump bench gives
-  100.6 mV in its start from 0 V at ff_hot, and the power-up bench 101.2 and 108.9 mV after
+  100.6 mV in its start from 0 V at ff_hot, and the power-up bench 101.2 and 108.1 mV after
   the 100 ns and 20 us ramps at ff_hot, at the same moment of the first release. The same
-  release sets the junction rows of the lock and recover benches at ff_hot, 106.9 and
+  release sets the junction rows of the lock and recover benches at ff_hot, 108.0 and
   107.2 mV, while they stay within 100 mV at tt and ss_cold. At a well of 0 V the
   branch's two rails coincide, so any kick forward-biases a junction. At the crossings of
   1.71 and 1.89 V with -40 and 85 C the power-up bench gave up to 110.8 mV with ff transistors

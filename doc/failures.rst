@@ -766,7 +766,7 @@ Ties on the return pump's coupled gates
    runs and 48.0 to 75.4 mV at the five crossings of signoff/crossings.toml,
    and every step lies between 1.030 and 1.574% except the three at
    ss_cold_rc_low, 0.952, 0.996 and 0.974% (scratch runs of both benches on
-   the committed circuit, 2026-12-25). The planted transfer-phase fault now
+   the circuit of commit 07e2201, 2026-12-25). The planted transfer-phase fault now
    moves the tie well of gate_ta with its coupling capacitor, because with
    the well left on drive_pb the faulted bench stopped on a time step too
    small at ss_cold. The block has 79 MOSFETs in place of 54.

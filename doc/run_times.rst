@@ -75,7 +75,9 @@ the pump clock left out, so they still take 56% of a whole-circuit run with 190 
 MOSFETs. The others are the extracted ring's 102, of which 24 are the layout's dummy devices,
 the 42 of the seven kit buffers of the controller outputs and the ring buffer's 4. Since that
 piece the negative pump gained an arm reset and a fourth park switch, and the return pump a
-latched enable in place of its RC filter, so the table counts 209.
+latched enable in place of its RC filter, so the table counts 209. Since then the negative
+pump has grown to 103 MOSFETs with its driven logic nodes and restore-gate ties, and the
+return pump to 79 with the ties on its coupled gates, 246 for the three blocks.
 
 .. list-table:: MOSFETs of each block before and after the rebuild
    :header-rows: 1
