@@ -60,9 +60,6 @@ end
 foreach gate pa pb
   save v(xjunwell.xpump_neg.tie_$gate)
 end
-foreach gate pa pb ta tb
-  save v(xjunwell.xpump_ret.tie_$gate)
-end
 
 * Stop after the second window that ends 8 us after EN
 * Windows end at 8.92 and 9.82 us, so the lock rows see the settled count twice.

@@ -66,9 +66,6 @@ end
 foreach gate pa pb
   save v(xjunwell.xpump_neg.tie_$gate)
 end
-foreach gate pa pb ta tb
-  save v(xjunwell.xpump_ret.tie_$gate)
-end
 
 echo "recover: running 8.513 us from a supply ramp"
 tran 100p 8.513u uic

@@ -613,7 +613,8 @@ the attempts. The figures below come from the CI run of commit 07e2201 on 2026-1
   a 1 pF well and the restart after 13 us stopped included, and no 1.8 V device of the pump
   holds more than 1.90 V for 5 ns.
 - The return pump's steps at ss_cold_rc_low, slow transistors with low capacitors, fall to
-  0.952% at -1.0 V at 50 MHz and to 0.996 and 0.974% at rate 111, against 1.0%. The ties on
+  0.952% at -1.0 V at 50 MHz and to 0.996 and 0.974% at rate 111, against 1.0% (CI run of
+  commit 07e2201). The ties on
   its gates load them, and a transfer gate restarts from ground after a stop. Stronger
   coupling brought these steps back but lifted the slow step of the loop model at tt past its
   2 counts, so the three rows stay listed. Every other step is met at every corner and

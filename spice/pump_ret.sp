@@ -105,13 +105,13 @@ cw_gate_pb gate_pb vss 1f ; estimated wire
 * itself while the pump runs, so that it stays off however far the gate swings. The deep
 * n-well of each tie well sits on the drive that couples its gate, so that the well adds to
 * the coupling where a deep n-well on VDD would load the gate.
-xtie_pa gate_pa tie_pa vss gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_pa gate_pa tie_pa vss gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak at VDD, only holds a resting gate
 xtie_up_pa tie_pa run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_pa tie_pa run gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_dummy_pa gate_pa stop gate_pa gate_pa sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
 xtie_well_pa gate_pa drive_pa well_junction area=9 perim=12 ; three NMOS with a tap
 cw_tie_pa tie_pa vss 0.5f ; estimated wire
-xtie_pb gate_pb tie_pb vss gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_pb gate_pb tie_pb vss gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak at VDD, only holds a resting gate
 xtie_up_pb tie_pb run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_pb tie_pb run gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_dummy_pb gate_pb stop gate_pb gate_pb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
@@ -131,7 +131,7 @@ xrun_n run armed_n run_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xrun_slow_n run_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, closes the ties after the drives rise
 xrun_hold run vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF against the gates of eight switches
 cw_run run vss 1f ; estimated wire
-xtie_limit tie_supply vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, about 1 uA for all four tie-ups
+xtie_limit tie_supply vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, limits what the tie-ups pass while the followers close
 xtie_supply_hold tie_supply vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF, without it the opening tie-ups lift tie_supply 120 mV above VDD
 cw_tie_supply tie_supply vss 1f ; estimated wire
 
@@ -160,13 +160,13 @@ cw_gate_ta gate_ta vss 1f ; estimated wire
 cw_gate_tb gate_tb vss 1f ; estimated wire
 
 * Tie transfer gates to ground while stopped
-xtie_ta gate_ta tie_ta vss gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_ta gate_ta tie_ta vss gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak at VDD, only holds a resting gate
 xtie_up_ta tie_ta run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_ta tie_ta run gate_ta gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_dummy_ta gate_ta stop gate_ta gate_ta sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
 xtie_well_ta gate_ta drive_pb well_junction area=9 perim=12 ; three NMOS with a tap
 cw_tie_ta tie_ta vss 0.5f ; estimated wire
-xtie_tb gate_tb tie_tb vss gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 20 kohm, only holds a resting gate
+xtie_tb gate_tb tie_tb vss gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak at VDD, only holds a resting gate
 xtie_up_tb tie_tb run tie_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_down_tb tie_tb run gate_tb gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; thick, sees VDD above a gate at -2.5 V
 xtie_dummy_tb gate_tb stop gate_tb gate_tb sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; sized in a bench of one tie to cancel the release kick
