@@ -52,8 +52,8 @@ save v(vbb) v(lock) v(vsupply) i(vsup) v(xjunwell.ring_clk) v(vdd)
 * return pump's tie wells, whose deep n-wells sit on its drives.
 set below_vbb = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_na xpump_neg.gate_nb xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.clamp_gate xpump_ret.clamp_gate_n )
 set above_vss = ( xpump_neg.branch_a xpump_neg.branch_b xpump_neg.gate_pa xpump_neg.gate_pb xpump_ret.share_a xpump_ret.share_b xpump_ret.gate_pa xpump_ret.gate_pb xpump_ret.gate_ta xpump_ret.gate_tb )
-set below_vss = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.nwell_a xpump_ret.nwell_b )
-set above_vdd = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.clamp_gate xpump_neg.tie_pa xpump_neg.tie_pb xpump_ret.tie_pa xpump_ret.tie_pb xpump_ret.tie_ta xpump_ret.tie_tb xpump_ret.tie_supply )
+set below_vss = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.nwell_a xpump_ret.nwell_b xpump_ret.pulse_a xpump_ret.pulse_b xpump_ret.hold_a xpump_ret.hold_b xpump_ret.enable_b xpump_ret.enable_b_down )
+set above_vdd = ( xpump_neg.phase_a xpump_neg.phase_b xpump_neg.phase0 xpump_neg.phase1 xpump_neg.middle0 xpump_neg.middle1 xpump_neg.park_gate xpump_neg.park_gate_n xpump_ret.drive_pa xpump_ret.drive_pb xpump_ret.clamp_gate xpump_neg.tie_pa xpump_neg.tie_pb xpump_ret.tie_pa xpump_ret.tie_pb xpump_ret.tie_ta xpump_ret.tie_tb xpump_ret.tie_supply xpump_ret.pulse_a xpump_ret.pulse_b xpump_ret.enable_b )
 foreach node $below_vbb $above_vss $below_vss $above_vdd
   save v(xjunwell.$node)
 end

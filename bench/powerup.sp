@@ -60,6 +60,8 @@ save v(vdd) v(vbb) v(pump_clock)
 + v(xpump_ret.nwell_a) v(xpump_ret.nwell_b) v(xpump_ret.clamp_gate) v(xpump_ret.clamp_gate_n)
 + v(xpump_ret.tie_pa) v(xpump_ret.tie_pb) v(xpump_ret.tie_ta) v(xpump_ret.tie_tb) v(xpump_ret.tie_supply)
 + v(xpump_ret.run) v(xpump_ret.run_up) v(xpump_ret.run_down) v(xpump_ret.stop) v(xpump_ret.stop_up)
++ v(xpump_ret.pulse_a) v(xpump_ret.pulse_b) v(xpump_ret.hold_a) v(xpump_ret.hold_b)
++ v(xpump_ret.enable_b) v(xpump_ret.enable_b_down)
 
 * Declare figures that outlive one run
 * A vector made after a run belongs to that run's plot and is gone after the next one.
@@ -154,7 +156,8 @@ foreach ramp 100n 20u
   * P+ nodes in n-wells on VSS forward-bias above 0 V, p+ nodes of the transfer switches above
   * their switched n-wells, those n-wells and the drives below 0 V, the clamp shifter's n+
   * nodes below VBB, each tie gate below its coupled gate or above VDD, each tie well above the
-  * drive that holds its deep n-well, and the tie driver's nodes past either rail.
+  * drive that holds its deep n-well, and the nodes of the tie driver and of the clock gates
+  * past either rail.
   let above_ground = max(max(max(v(xpump_ret.share_a), v(xpump_ret.share_b)), max(v(xpump_ret.gate_pa), v(xpump_ret.gate_pb))), max(v(xpump_ret.gate_ta), v(xpump_ret.gate_tb)))
   let above_well = max(max(v(xpump_ret.share_a) - v(xpump_ret.nwell_a), v(xpump_ret.share_b) - v(xpump_ret.nwell_b)), v(vbb) - min(v(xpump_ret.nwell_a), v(xpump_ret.nwell_b)))
   let drive_out = -min(min(v(xpump_ret.drive_pa), v(xpump_ret.drive_pb)), min(v(xpump_ret.nwell_a), v(xpump_ret.nwell_b)))
@@ -165,7 +168,10 @@ foreach ramp 100n 20u
   let driver_high = max(max(max(v(xpump_ret.run), v(xpump_ret.run_up)), max(v(xpump_ret.run_down), v(xpump_ret.stop))), v(xpump_ret.stop_up)) - v(vdd)
   let driver_low = -min(min(min(v(xpump_ret.run), v(xpump_ret.run_up)), min(v(xpump_ret.run_down), v(xpump_ret.stop))), min(v(xpump_ret.stop_up), v(xpump_ret.tie_supply)))
   let tie_out = max(max(tie_below, tie_above), max(tie_well, max(driver_high, driver_low)))
-  let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), tie_out)
+  let gate_high = max(max(v(xpump_ret.pulse_a), v(xpump_ret.pulse_b)), v(xpump_ret.enable_b)) - v(vdd)
+  let gate_low = -min(min(min(v(xpump_ret.pulse_a), v(xpump_ret.pulse_b)), min(v(xpump_ret.hold_a), v(xpump_ret.hold_b))), min(v(xpump_ret.enable_b), v(xpump_ret.enable_b_down)))
+  let gate_out = max(gate_high, gate_low)
+  let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), max(tie_out, gate_out))
   meas tran ret_run max forward from=$&en_time to=$&run_end
   meas tran ret_at max_at forward from=$&en_time to=$&run_end
   let ret_mv = ret_run*1e3

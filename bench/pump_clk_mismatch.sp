@@ -16,7 +16,7 @@ xdut rate2 rate1 rate0 out vdd 0 pump_clk
 
 * Load with both pump clock inputs and wire
 cnegative_clock out 0 3f ; estimated clock input of the negative pump, 0.38 um2 of thin gate
-creturn_clock out 0 16f ; estimated clock input of the return pump, 2.3 um2 of thin gate
+creturn_clock out 0 16f ; estimated clock input of the return pump, 2.0 um2 of thin gate and a clock gate's diffusions
 cwire out 0 5f
 
 .csparam half={vdd/2}

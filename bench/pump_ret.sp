@@ -66,6 +66,7 @@ save v(vbb) v(vdd_block) i(vsense) i(vport) v(clk)
 + v(xdut.clamp_gate) v(xdut.clamp_gate_n)
 + v(xdut.tie_pa) v(xdut.tie_pb) v(xdut.tie_ta) v(xdut.tie_tb) v(xdut.tie_supply)
 + v(xdut.run) v(xdut.run_up) v(xdut.run_down) v(xdut.stop) v(xdut.stop_up)
++ v(xdut.pulse_a) v(xdut.pulse_b) v(xdut.hold_a) v(xdut.hold_b) v(xdut.enable_b) v(xdut.enable_b_down)
 + @m.xdut.xswitch_pa.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xswitch_pb.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xswitch_ta.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -84,18 +85,19 @@ let step_charge = 0
 let overlap_charge = 0
 
 * Measure the step per cycle at three well levels at 50 MHz
-* Each step is taken over five cycles from the second rising clock edge and given in percent
-* of the start level. The pump's first pulse follows the first falling edge, because the
-* enable is latched, so the first cycle of the clock is not counted. The junctions of the
-* switches, their gates and wells are watched: p+ nodes in n-wells on VSS forward-bias above
-* 0 V, p+ nodes of the transfer switches above their switched n-wells, those n-wells and the
-* coupled drives below 0 V, and n+ nodes in the p-well below VBB. So are the ties: each tie
-* gate below its coupled gate or above VDD, each tie well above the drive that holds its deep
-* n-well, and the tie driver's nodes past either rail. The internal nodes of the ordering logic
-* are not watched yet. The overlap is the charge that flows from VSS
-* into VBB through the restore and the transfer switch of one branch at once. The kit's model
-* gives each switch's drain current as a magnitude, so its direction is taken from the
-* terminal voltages.
+* Each step is taken over five cycles from the second rising clock edge and given in percent of
+* the start level. The pump's first pulse follows the first falling edge, because the enable is
+* latched, so the first cycle of the clock is not counted. The junctions of the switches, their
+* gates and wells are watched: p+ nodes in n-wells on VSS forward-bias above 0 V, p+ nodes of
+* the transfer switches above their switched n-wells, those n-wells and the coupled drives
+* below 0 V, and n+ nodes in the p-well below VBB. So are the ties: each tie gate below its
+* coupled gate or above VDD, each tie well above the drive that holds its deep n-well, and the
+* tie driver's nodes past either rail. So are the nodes of the clock gates, the pulse inputs of
+* both drives, the middle nodes of their hold devices and enable_b with its pull-down, past
+* either rail. The other internal nodes of the ordering logic are not watched yet. The overlap
+* is the charge that flows from VSS into VBB through the restore and the transfer switch of one
+* branch at once. The kit's model gives each switch's drain current as a magnitude, so its
+* direction is taken from the terminal voltages.
 foreach tag 005 045 100
   let level = -$tag/100
   echo "pump_ret: step from $&level V at 50 MHz"
@@ -117,7 +119,10 @@ foreach tag 005 045 100
   let driver_high = max(max(max(v(xdut.run), v(xdut.run_up)), max(v(xdut.run_down), v(xdut.stop))), v(xdut.stop_up)) - v(vdd_block)
   let driver_low = -min(min(min(v(xdut.run), v(xdut.run_up)), min(v(xdut.run_down), v(xdut.stop))), min(v(xdut.stop_up), v(xdut.tie_supply)))
   let tie_out = max(max(tie_below, tie_above), max(tie_well, max(driver_high, driver_low)))
-  let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), tie_out)
+  let gate_high = max(max(v(xdut.pulse_a), v(xdut.pulse_b)), v(xdut.enable_b)) - v(vdd_block)
+  let gate_low = -min(min(min(v(xdut.pulse_a), v(xdut.pulse_b)), min(v(xdut.hold_a), v(xdut.hold_b))), min(v(xdut.enable_b), v(xdut.enable_b_down)))
+  let gate_out = max(gate_high, gate_low)
+  let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), max(tie_out, gate_out))
   meas tran fwd_run max forward from=100n to=230n
   let fwd_worst = max(fwd_worst, fwd_run)
   let restore_a = @m.xdut.xswitch_pa.msky130_fd_pr__pfet_g5v0d10v5[id]*(v(xdut.share_a) lt 0)
@@ -195,7 +200,10 @@ foreach rate 111 011 001
         let driver_high = max(max(max(v(xdut.run), v(xdut.run_up)), max(v(xdut.run_down), v(xdut.stop))), v(xdut.stop_up)) - v(vdd_block)
         let driver_low = -min(min(min(v(xdut.run), v(xdut.run_up)), min(v(xdut.run_down), v(xdut.stop))), min(v(xdut.stop_up), v(xdut.tie_supply)))
         let tie_out = max(max(tie_below, tie_above), max(tie_well, max(driver_high, driver_low)))
-        let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), tie_out)
+        let gate_high = max(max(v(xdut.pulse_a), v(xdut.pulse_b)), v(xdut.enable_b)) - v(vdd_block)
+        let gate_low = -min(min(min(v(xdut.pulse_a), v(xdut.pulse_b)), min(v(xdut.hold_a), v(xdut.hold_b))), min(v(xdut.enable_b), v(xdut.enable_b_down)))
+        let gate_out = max(gate_high, gate_low)
+        let forward = max(max(max(above_ground, above_well), max(drive_out, below_well)), max(tie_out, gate_out))
         meas tran fwd_run max forward from=95n to=$run_end
         let fwd_worst = max(fwd_worst, fwd_run)
         if $rate eq 001

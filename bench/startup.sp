@@ -26,7 +26,7 @@ xff clk 0 vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 * Pump clock at its slowest rate after a long idle, into both pumps' clock inputs
 xpump_clk rate2 rate1 rate0 pump_clock vdd 0 pump_clk
 cnegative_clock pump_clock 0 3f ; estimated clock input of the negative pump, 0.38 um2 of thin gate
-creturn_clock pump_clock 0 16f ; estimated clock input of the return pump, 2.3 um2 of thin gate
+creturn_clock pump_clock 0 16f ; estimated clock input of the return pump, 2.0 um2 of thin gate and a clock gate's diffusions
 cw_pump_clock pump_clock 0 10f
 
 .control

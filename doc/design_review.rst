@@ -356,3 +356,8 @@ The runs are `signoff sim` or `signoff run` on ``signoff/junwell.toml``.
      - forward bias
      - Short switches at the output, long devices at the rails, 32 fF.
      - Junction watch of the pump and power-up benches, in CI.
+   * - U4
+     - EN falling just before a clock edge pushed the return pump's drives up to 130 mV below ground.
+     - forward bias
+     - The enable gates the clock before the drive stacks.
+     - Return pump stop bench, in CI.

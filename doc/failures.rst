@@ -771,6 +771,67 @@ Ties on the return pump's coupled gates
    the well left on drive_pb the faulted bench stopped on a time step too
    small at ss_cold. The block has 79 MOSFETs in place of 54.
 
+Drive pushed below ground by a stop just before a clock edge
+   EN low clears the enable latch and so cuts the pulse under way. The
+   enable was one of three NMOS in each drive's pull-down stack, with the
+   clock below it. A stop 0.5 to 0.9 ns before a falling clock edge turned
+   off the enable and clock devices of drive a together, their channel
+   charge had no path to ground, and drive_pa, the n+ drain of xdrive_a4 in
+   the substrate, went 114 mV below ground at tt in the new stop bench
+   (scratch run of commit 3740820, 2026-12-25), and 130 mV at ff with
+   1.89 V, -40 C and low R and C. Drive b did the same before a rising edge,
+   and the stack nodes between the two devices went 0.38 to 0.42 V below
+   ground. Fix: the enable gates the clock before each drive, so that a
+   stop turns off only the stack device that the clock drives. These
+   attempts were run in scratch runs of the stop bench and the pump bench
+   on 2026-12-25, at tt unless named.
+
+   1. A NOR of the clock and the enable for each drive. Its series PMOS
+      left a middle node that a stop and a clock edge could leave floating,
+      and it rose 0.41 V above VDD, and drive b still went 80 mV below
+      ground, as both NMOS of the NOR cut its pulse at twice the speed of a
+      clock edge.
+   2. A transmission gate for each drive, with a strong hold device to
+      ground while stopped. The cut pulse fell faster than a clocked one,
+      and its coupling through the drive's own stack took the drives 87 to
+      102 mV below ground at the four stop phases run.
+   3. The NOR with its PMOS reordered and a weak NMOS on the enable left
+      the middle node 0.44 V above VDD when the stop and the clock edge
+      coincided.
+   4. The transmission gate with a long, weak hold device. Cut pulses ended
+      slowly and the drives stayed within 33 mV, but the hold device's
+      channel pushed the pulse inputs 0.17 and 0.25 V below ground as the
+      pump started, and a clock edge just after a stop passed a short pulse
+      into drive a while drive b still held xdrive_a4 off, which left
+      stack_a1 0.23 V below ground. A PMOS on each stack node to VDD lifted
+      a stack node 0.38 V above VDD instead.
+   5. A short hold switch with an always-on long device at the rail, and
+      12 fF on clock_n, which lost its load when the gates shut and swung
+      0.2 V past both rails. The stops stayed within 53 mV, but a normal
+      pulse end took drive a 66 mV below ground, now that the clock edge
+      sat on a two-high stack. Two-high stacks of 1.12 um, as strong as the
+      three of 1.68 um, gave 58.6 mV, and then the first pulse of drive b,
+      started at once by the opening gate, lifted gate_pb 64 mV above
+      ground in the pump bench.
+   6. enable_b, an inverter of the enable that falls over a few
+      nanoseconds, on the gates' PMOS. As a long device it coupled enable_b
+      244 mV below ground at each stop. As a short switch with an always-on
+      device at the rail and 16 fF it held the pump bench within 55.5 mV,
+      but it rose late at a stop, and the short pulse of attempt 4 came
+      back, stack_a1 0.24 V below ground.
+   7. EN low lifts enable_b at once beside the latch's clear. stack_a1 then
+      stayed within 80 mV at tt, but at ff, 1.89 V, -40 C the gates' NMOS,
+      shut one inverter later, still passed a short pulse, 0.28 V.
+   8. The gates' NMOS is weak (L = 0.5 um), so that it passes little of a
+      clock edge as the enable falls, and the hold device's rail device is
+      L = 1 um. Every new node stayed within 70 mV at tt and at ff, 1.89 V,
+      -40 C. The enable, which lost 25 fF of stack gates, rose 143 to
+      179 mV above VDD through the keepers' gates as the clear lifted
+      enable_n, against 134 mV before. Fix: 12 fF on the enable, 77 to
+      118 mV.
+
+   @FIGURES@
+
 Benches
 -------
 

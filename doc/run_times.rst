@@ -77,7 +77,8 @@ the 42 of the seven kit buffers of the controller outputs and the ring buffer's 
 piece the negative pump gained an arm reset and a fourth park switch, and the return pump a
 latched enable in place of its RC filter, so the table counts 209. Since then the negative
 pump has grown to 103 MOSFETs with its driven logic nodes and restore-gate ties, and the
-return pump to 79 with the ties on its coupled gates, 246 for the three blocks.
+return pump to 87 with the ties on its coupled gates and the gates of its clock, 254 for the
+three blocks.
 
 .. list-table:: MOSFETs of each block before and after the rebuild
    :header-rows: 1

@@ -5,13 +5,14 @@
 * Invert the clock
 xclock_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives 12 fF of drive b gates in about 0.3 ns
 xclock_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclock_load clock_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12 fF, holds clock_n within 100 mV of the rails while its pulse gate is shut
 cw_clock_n clock_n vss 1f ; estimated wire
 
 * Arm the enable while the clock is high
 * A clocked inverter writes each latch and a weak keeper holds it. EN low also clears both
 * latches in either phase, so that the stopped pump holds no state that a level does not set,
-* even with the clock at rest. EN falling therefore ends the pulse under way early, on the
-* enable's falling edge, and the ties below close only after both drives are high again.
+* even with the clock at rest. A stop therefore ends the pulse under way early, and the ties
+* below close only after both drives are high again.
 xarm_pc arm_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
 xarm_pe armed_n en arm_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xarm_ne armed_n en arm_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
@@ -28,45 +29,73 @@ cw_armed armed vss 1f ; estimated wire
 
 * Latch the armed enable while the clock is low
 * The enable changes only just after a falling clock edge, so it is settled before the rising
-* edge that starts drive a. Its rise starts the first pulse of drive b, which has no drive a
-* pulse to wait for, and its fall ends within a nanosecond, before drive a has risen far
-* enough to start drive b. Each drive thus passes only whole pulses, except for the stop
-* above.
+* edge that starts drive a, and its rise starts the first pulse of drive b, which has no drive
+* a pulse to wait for.
 xwrite_pc write_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
 xwrite_pe enable_n armed write_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwrite_ne enable_n armed write_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
 xwrite_nc write_n clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xenable_p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, 3 to 5 ns into 25 fF of stack gates, a 0.2 ns edge kicked drive b 150 mV above VDD
-xenable_n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, falls within a nanosecond, and ends a cut pulse of drive b within 75 mV of ground
+xenable_p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives a keeper, an inverter and two gate NMOS
+xenable_n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeep_p enable_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
 xkeep_n enable_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
 xenable_clear enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
 cw_write_p write_p vss 0.5f ; estimated wire
 cw_write_n write_n vss 0.5f ; estimated wire
 cw_enable_n enable_n vss 1f ; estimated wire
-cw_enable enable vss 3f ; estimated wire to four stack gates
+cw_enable enable vss 3f ; estimated wire to both clock gates
+xenable_hold enable vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12 fF, holds enable against the keepers' coupling as the clear lifts enable_n
 
-* Gate the clock into both drives
-* A drive is low while its phase of the clock is high, the enable is high and the other drive
-* has been high for one delay. A low enable holds both drives high, so every switch is open
-* while the pump is stopped. Drive a closes restore switch a and transfer switch b, drive b
-* closes restore switch b and transfer switch a. The enable PMOS holds a stopped drive against
-* the edges of a clock that runs on for the negative pump.
-xdrive_a1 drive_pa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; rises in about 1.3 ns into 110 fF
-xdrive_a2 drive_pa enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* Open the clock gates slowly and shut them at once
+* enable_b drives the PMOS of both clock gates. It falls over a few nanoseconds after the
+* enable rises, so that the first pulse of drive b starts slowly, as a fast start kicked drive
+* b above VDD and its coupled gates above ground. EN low lifts it at once, together with the
+* latches' clear, so that no clock edge just after a stop passes a short pulse.
+xenable_bp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenable_b_clear enable_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as fast as the latch's clear
+xenable_bn enable_b enable enable_b_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto enable_b
+xenable_slow_n enable_b_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, sets the opening
+xenable_b_hold enable_b vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; 16 fF, sets the opening and holds enable_b against the gates' edges
+cw_enable_b enable_b vss 1f ; estimated wire
+cw_enable_b_down enable_b_down vss 0.5f ; estimated wire
+
+* Gate the clock into each drive
+* Each pulse input follows its phase of the clock through a transmission gate while the pump
+* runs, and a hold device pulls it low while it is stopped. A stop thus cuts a pulse under way
+* through the one stack device that the clock drives, and no node of the gate is left floating
+* between two devices that a stop and a clock edge turn off together. The hold device ends a
+* cut pulse no faster than a clock edge ends a whole one, since a fast edge couples the drive
+* below ground through its own stack.
+xpass_an clk enable pulse_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, passes little of a clock edge as the enable falls
+xpass_ap clk enable_b pulse_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhold_a pulse_a enable_n hold_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto the pulse
+xhold_slow_a hold_a vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak
+cw_pulse_a pulse_a vss 1f ; estimated wire
+cw_hold_a hold_a vss 0.5f ; estimated wire
+
+xpass_bn clock_n enable pulse_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as for drive a
+xpass_bp clock_n enable_b pulse_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhold_b pulse_b enable_n hold_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold_slow_b hold_b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_pulse_b pulse_b vss 1f ; estimated wire
+cw_hold_b hold_b vss 0.5f ; estimated wire
+
+* Drive the switches
+* A drive is low while its pulse input is high and the other drive has been high for one
+* delay, so a stopped pump holds both drives high and every switch open. Drive a closes
+* restore switch a and transfer switch b, drive b closes restore switch b and transfer switch
+* a.
+xdrive_a1 drive_pa pulse_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; rises in about 1.3 ns into 110 fF
 xdrive_a3 drive_pa late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xdrive_a4 drive_pa late_b stack_a1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; three high, falls as fast
-xdrive_a5 stack_a1 enable stack_a2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xdrive_a6 stack_a2 clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdrive_a4 drive_pa late_b stack_a1 vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.32 as=0.32 pd=2.82 ps=2.82 ; two in series fall as fast as three of 1.68 um did
+xdrive_a6 stack_a1 pulse_a vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.32 as=0.32 pd=2.82 ps=2.82
 cw_drive_pa drive_pa vss 3f ; estimated wire
 cw_deep_a drive_pa vss 5f ; estimated deep n-well of the tie wells of gate_pa and gate_tb
 
-xdrive_b1 drive_pb clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; as drive a
-xdrive_b2 drive_pb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xdrive_b1 drive_pb pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; as drive a
 xdrive_b3 drive_pb late_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xdrive_b4 drive_pb late_a stack_b1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xdrive_b5 stack_b1 enable stack_b2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xdrive_b6 stack_b2 clock_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdrive_b4 drive_pb late_a stack_b1 vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xdrive_b6 stack_b1 pulse_b vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.32 as=0.32 pd=2.82 ps=2.82
 cw_drive_pb drive_pb vss 3f ; estimated wire
 cw_deep_b drive_pb vss 5f ; estimated deep n-well of the tie wells of gate_pb and gate_ta
 
