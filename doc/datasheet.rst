@@ -14,7 +14,7 @@ buffers are simulated as schematics with estimated wire loads. The controller is
 SystemVerilog. In the whole-circuit benches it runs in ngspice through d_cosim and Icarus
 Verilog, and it is taken through the kit's OpenROAD flow on its own. Each table says which
 netlist and which run its figures come from. The results table, the lock plot, the pump
-figures and the known limits come from the run of `.ci/run` on a clean clone of commit 07e2201
+figures and the known limits come from the run of `.ci/run` on a clean clone of commit 1b966f0
 on 2026-12-25, on eight cores. The tables that name the CI run of commit 2941465 come from the
 run of `.ci/run` on a clean clone of that commit on 2026-12-24, held to two cores, and have not
 been made again since the pumps' later changes. Each run ran `signoff run` on every
@@ -258,7 +258,7 @@ Lock at the typical corner
 
 The plot is the lock bench at tt, K = 60, with the extracted ring, drawn by doc/plot_lock.py.
 `make lock-plot` runs the bench and draws it. This plot was drawn by doc/plot_lock.py from the
-lock bench at tt in the CI run of commit 07e2201 on 2026-12-25. The bench ramps the supply
+lock bench at tt in the CI run of commit 1b966f0 on 2026-12-25. The bench ramps the supply
 from 0 V over 100 ns, releases RST_N at 300 ns and raises EN at 513 ns, and the time axis
 starts at the ramp. PCODE is 129 and the target 120. The count settles within 2 counts of the
 target 3.01 us after EN, and LOCK rises at 3.91 us. The negative pump's windows carry the well
@@ -282,7 +282,7 @@ buffers, averaged from EN to 8 us. The controller's logic runs in d_cosim and dr
 current in that run, so the row leaves it out. The Controller section gives the flow's
 estimate for the logic.
 
-In the CI run of commit 07e2201 the controller bench made 628 checks with 0 failures, and the reset test checked
+In the CI run of commit 1b966f0 the controller bench made 628 checks with 0 failures, and the reset test checked
 12,749 output bits with none unknown. The flow's slack is the worst over its slow and fast corners.
 The netlist column says what each bench simulates. signoff's own table calls every figure of
 this configuration a schematic figure, because the configuration is of kind models, but the
@@ -485,7 +485,7 @@ middle node of the clock gate and of the park release, so none of these nodes fl
 terminals for 5 ns at tt, ss_cold and ff_hot, against the kit's 1.95 V. It has 103 MOSFETs
 and no kit cell. Its open-circuit level is -1.40, -1.36 and -1.42 V at tt, ss_cold and
 ff_hot, and it moves the well by 5.2, 5.6 and 4.7 mV a cycle at -0.45 V (pump_neg bench,
-CI run of commit 07e2201).
+CI run of commit 1b966f0).
 
 The return pump shares a capacitor between VSS and VBB through PMOS transfer switches, and so
 can't lift the well above ground. Each transfer switch sits in an n-well of its own that is
@@ -494,15 +494,20 @@ each rate moves the well by the same share of its level. The return pump also ho
 clamp, which pulls the well from -1.0 V to within 10 mV of ground in 189 to 195 ns (pump_ret
 bench, CI run of commit 2941465). Two latches pass the enable only just after a falling clock
 edge, so the pump starts with a whole pulse even against a running clock, and EN low clears
-both at once. While the pump is stopped, and from power-up, each restore and transfer gate is
-tied to ground by a thick NMOS in an isolated p-well of its own. The ties open half a clock
-period ahead of the first pulse and close a few nanoseconds after the stopped drives are high
-again, and a dummy NMOS on each gate gives back the charge that the opening tie leaves on it.
-A stopped pump's transfer gates thus rest at ground, and they reach VBB within the first
-cycles. Its junctions stay within 75.4 mV in the pump bench and within 74.2 mV after a supply
-ramp, at tt, ss_cold and ff_hot and at the crossings of 1.71 and 1.89 V with -40 and 85 C
-(scratch runs of the pump and power-up benches, 2026-12-25). It has 79 MOSFETs and no kit
-cell.
+both at once. The enable gates the clock through a transmission gate in front of each drive,
+and a hold device pulls the drive's pulse input low while the pump is stopped. A stop at any
+phase of the clock thus ends the pulse under way through the one stack device that the clock
+drives, and no faster than a clock edge ends a whole pulse. While the pump is stopped, and from
+power-up, each restore and transfer gate is tied to ground by a thick NMOS in an isolated
+p-well of its own. The ties open half a clock period ahead of the first pulse and close a few
+nanoseconds after the stopped drives are high again, and a dummy NMOS on each gate gives back
+the charge that the opening tie leaves on it. A stopped pump's transfer gates thus rest at
+ground, and they reach VBB within the first cycles. Its junctions stay within 75.2 mV in the
+pump bench, within 76.3 mV when EN stops it at twenty leads before falling and rising clock
+edges, and within 75.5 mV after a supply ramp, at tt, ss_cold and ff_hot, at the five crossings
+of signoff/crossings.toml and at the crossings of 1.71 and 1.89 V with -40 and 85 C for tt, ss
+with high R and C and ff with low R and C (scratch runs of the pump, stop and power-up benches
+on the circuit of commit 1b966f0, 2026-12-25). It has 87 MOSFETs and no kit cell.
 
 Controller
 ----------
@@ -597,34 +602,35 @@ Unmet rows and known limits
 ---------------------------
 
 signoff/pending lists every unmet row with its figure and reason, and doc/failures.rst gives
-the attempts. The figures below come from the CI run of commit 07e2201 on 2026-12-25.
+the attempts. The figures below come from the CI run of commit 1b966f0 on 2026-12-25.
 
 - Some negative pump junctions still pass 100 mV with fast transistors. When the pump is first
   released from a well at 0 V, branch_b floats between its restore switch opening and its
   transfer switch closing, and both gate edges kick it above ground. The pump bench gives
-  100.6 mV in its start from 0 V at ff_hot, and the power-up bench 101.2 and 108.1 mV after
+  100.6 mV in its start from 0 V at ff_hot, and the power-up bench 101.1 and 108.7 mV after
   the 100 ns and 20 us ramps at ff_hot, at the same moment of the first release. The same
-  release sets the junction rows of the lock and recover benches at ff_hot, 108.0 and
-  107.2 mV, while they stay within 100 mV at tt and ss_cold. At a well of 0 V the
+  release sets the junction rows of the lock and recover benches at ff_hot, 107.9 and
+  107.1 mV, while they stay within 100 mV at tt and ss_cold. At a well of 0 V the
   branch's two rails coincide, so any kick forward-biases a junction. At the crossings of
-  1.71 and 1.89 V with -40 and 85 C the power-up bench gave up to 110.8 mV with ff transistors
-  and 101.6 mV with tt transistors at 1.89 V (scratch runs, 2026-12-25). Every other
+  1.71 and 1.89 V with -40 and 85 C the power-up bench gave up to 111.0 mV with ff transistors
+  and 103.2 mV with tt transistors at 1.89 V (scratch runs on commit 1b966f0, 2026-12-25). Every other
   junction row of the pump bench is met at every corner and crossing, the open-circuit run on
   a 1 pF well and the restart after 13 us stopped included, and no 1.8 V device of the pump
   holds more than 1.90 V for 5 ns.
-- The return pump's steps at ss_cold_rc_low, slow transistors with low capacitors, fall to
-  0.952% at -1.0 V at 50 MHz and to 0.996 and 0.974% at rate 111, against 1.0% (CI run of
-  commit 07e2201). The ties on
-  its gates load them, and a transfer gate restarts from ground after a stop. Stronger
-  coupling brought these steps back but lifted the slow step of the loop model at tt past its
-  2 counts, so the three rows stay listed. Every other step is met at every corner and
+- The return pump's deep steps at ss_cold_rc_low, slow transistors with low capacitors, fall
+  to 0.971% at 50 MHz and to 0.999% at rate 111, against 1.0% (CI run of commit 1b966f0). The
+  ties on its gates load them, and a transfer gate restarts from ground after a stop.
+  Stronger coupling brought these steps back but lifted the slow step of the loop model at tt
+  past its 2 counts, so the two rows stay listed. Every other step is met at every corner and
   crossing.
 - The pump benches watch the junctions of the switches, their gates, plates, drives and
   level shifters, and the ties of both pumps with their drivers. In the negative pump they
   also watch the data nodes of its latch writers and the middle nodes of its clock gate and
-  park release, but not the other internal nodes of the ordering logic of either pump. A probe of the return pump at ff_hot on
-  2026-12-24 saw two NMOS stack nodes 0.27 to 0.33 V below ground and two delay outputs about
-  350 mV above VDD for a fraction of a nanosecond. A probe of the negative pump at tt,
+  park release, and in the return pump the nodes of its clock gates, but not the other
+  internal nodes of the ordering logic of either pump. Scratch runs of the return pump's stops
+  at tt and at ff with 1.89 V, -40 C and low R and C on 2026-12-25 saw its delay outputs up
+  to 221 mV above VDD and its latch nodes up to 197 mV above VDD for a fraction of a
+  nanosecond. A probe of the negative pump at tt,
   ss_cold_rc_low and ff_hot on 2026-12-25 saw two PMOS stack nodes of its phase logic up to
   0.42 V above VDD and other nodes 0.09 to 0.27 V past a rail at the release and the clock
   edges. A row that watches every diffusion is not built yet.
@@ -632,10 +638,16 @@ the attempts. The figures below come from the CI run of commit 07e2201 on 2026-1
   where the resistor corner is opposite to the MOS corner. The lock still settles within
   3.07 us at both of those crossings (make crossings-lock, 2026-12-23, doc/crossings.rst).
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- CI misses its run-time budget, and may not land on a machine with two cores. Held to two
-  cores, the CI run of commit 2941465 took 98.1 minutes against 75, and its ngspice runs 182.2
-  minutes against 120, with every whole-circuit run within 15 minutes (doc/run_times.rst).
-  A run held to two cores on commit 1339375 was still in its second configuration after 130
-  minutes, past CI's two-hour limit, when it was stopped. The CI run of commit 8e1dbbc on eight
-  cores spent 214.4 ngspice minutes, and its hold and lock at ff_hot took 15.6 and 15.5
-  minutes while other runs shared the machine. No run held to two cores has been made since.
+- CI misses its run-time budget, and would not land within two hours on two cores. The CI run
+  of commit 1b966f0 took 123.7 minutes on eight cores, part of it beside seven scratch runs,
+  and its recover runs, at the end with the cores to themselves, took 26 to 32 minutes each,
+  against about 9 minutes in the two-core run of commit 2941465, before the return pump's
+  ties and clock gates. The return pump's stop bench alone runs 9% longer with the clock
+  gates than without them (scratch runs at tt, 2026-12-25), and the cause of the rest is not
+  traced yet. Held to two cores, the CI run of commit 2941465 took 98.1 minutes against 75,
+  and its ngspice runs 182.2 minutes against 120, with every whole-circuit run within 15
+  minutes (doc/run_times.rst). A run held to two cores on commit 1339375 was still in its
+  second configuration after 130 minutes, past CI's two-hour limit, when it was stopped. The
+  CI run of commit 8e1dbbc on eight cores spent 214.4 ngspice minutes, and its hold and lock
+  at ff_hot took 15.6 and 15.5 minutes while other runs shared the machine. No run held to
+  two cores has been made since.

@@ -777,14 +777,16 @@ Drive pushed below ground by a stop just before a clock edge
    clock below it. A stop 0.5 to 0.9 ns before a falling clock edge turned
    off the enable and clock devices of drive a together, their channel
    charge had no path to ground, and drive_pa, the n+ drain of xdrive_a4 in
-   the substrate, went 114 mV below ground at tt in the new stop bench
-   (scratch run of commit 3740820, 2026-12-25), and 130 mV at ff with
-   1.89 V, -40 C and low R and C. Drive b did the same before a rising edge,
-   and the stack nodes between the two devices went 0.38 to 0.42 V below
-   ground. Fix: the enable gates the clock before each drive, so that a
-   stop turns off only the stack device that the clock drives. These
-   attempts were run in scratch runs of the stop bench and the pump bench
-   on 2026-12-25, at tt unless named.
+   the substrate, went below ground. Drive b did the same before a rising
+   edge. The new stop bench, without the nodes that the fix adds, gives
+   113.5, 118.3 and 113.3 mV at tt, ss_cold and ff_hot on the circuit of
+   commit 3740820, and a scratch version with thirteen leads 130 mV at ff
+   with 1.89 V, -40 C and low R and C, where the stack nodes between the two
+   devices went 0.34 to 0.42 V below ground (scratch runs of 2026-12-25).
+   Fix: the enable gates the clock before each drive, so that a stop turns
+   off only the stack device that the clock drives. These attempts were run
+   in scratch runs of the stop bench and the pump bench on 2026-12-25, at tt
+   unless named.
 
    1. A NOR of the clock and the enable for each drive. Its series PMOS
       left a middle node that a stop and a clock edge could leave floating,
@@ -830,7 +832,16 @@ Drive pushed below ground by a stop just before a clock edge
       enable_n, against 134 mV before. Fix: 12 fF on the enable, 77 to
       118 mV.
 
-   @FIGURES@
+   The new stop bench gives 66.8, 64.3 and 60.1 mV at tt, ss_cold and
+   ff_hot. At the five crossings of signoff/crossings.toml and the twelve
+   crossings of 1.71 and 1.89 V with -40 and 85 C for tt, ss with high R
+   and C and ff with low R and C it gives 52.6 to 76.3 mV, the pump bench
+   48.1 to 75.2 mV and the power-up bench 41.6 to 75.5 mV for the return
+   pump. Every step lies between 1.002 and 1.574% except the two deep steps
+   at ss_cold_rc_low, 0.971 and 0.999%, where the shallow step at rate 111
+   rose from 0.996 to 1.002%. The model's slow step at tt stays at 1.991
+   counts (scratch runs of the four benches on the circuit of commit
+   1b966f0, 2026-12-25).
 
 Benches
 -------

@@ -73,7 +73,7 @@ runs that cover them, and doc/failures.rst each design failure with its cause an
 | lock: late error, K = 60 | at most 2 counts | 1 | 0 | 1 | met |
 | lock time | at most 8 us (stretch 5 us) | 3.01 us | 3.91 us | 3.91 us | met |
 | PCODE | 64 to 255 | 129 | 104 | 156 |  |
-| calibration power, analog blocks and buffers, EN to 8 us | at most 0.5 mW at tt | 0.152 mW | 0.113 mW | 0.212 mW | met |
+| calibration power, analog blocks and buffers, EN to 8 us | at most 0.5 mW at tt | 0.152 mW | 0.114 mW | 0.211 mW | met |
 | tuning: drop at -1.0 V | at least 8% (stretch 15%) | 15.5% | 17.5% | 13.4% | met, stretch missed at ff_hot |
 | matching: sigma/mean of f0, 30 samples | at most 1.0% | 0.32% |  |  | met |
 | hold: droop in 10 us at 85 C | at most 20 mV | 5.5 mV | 5.1 mV | 7.4 mV | met |
@@ -85,7 +85,7 @@ runs that cover them, and doc/failures.rst each design failure with its cause an
 | reset test: unknown output bits of 12,749 | 0, at least 10 checked | 0 |  |  | met |
 | routed controller: setup and hold slack, 5% derate | at least 0 ns | 0.422, 0.124 ns |  |  | met |
 | routed controller: route violations | 0 | 0 |  |  | met |
-| pump junction forward voltage, whole circuit | at most 100 mV | 96.6 mV | 85.3 mV | 108.0 mV | not met at ff_hot |
+| pump junction forward voltage, whole circuit | at most 100 mV | 96.4 mV | 85.6 mV | 107.9 mV | not met at ff_hot |
 | model: K sweep 0 to 63, draws with neither LOCK nor LIMIT | 0 | 0 | 0 | 0 | met |
 | model: K sweep 0 to 63, LIMIT with the target within reach | 0 | 0 | 0 | 0 | met |
 
@@ -93,7 +93,7 @@ The controller's rows run once and stand in the tt column, and the flow's slack 
 over its slow and fast corners. The calibration power covers the blocks on transistors and the
 controller's output buffers from EN to 8 us, and leaves out the controller's logic, which runs
 in d_cosim. The datasheet's Controller section gives the flow's estimate for the logic. Every figure above comes from the run of `.ci/run` on a clean
-clone of commit 07e2201 on 2026-12-25, on eight cores, with the drawn ring's extracted netlist
+clone of commit 1b966f0 on 2026-12-25, on eight cores, with the drawn ring's extracted netlist
 and the other blocks as schematics with estimated wire loads. The whole-circuit benches ramp
 the supply from 0 V, and the junction row misses at ff_hot, where the negative pump's first
 release from a well at 0 V kicks one branch above ground. signoff/pending lists every row and part that is not met, with its reason.
