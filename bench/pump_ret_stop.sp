@@ -41,6 +41,13 @@ xdut clk en clamp vbb vdd_block 0 pump_ret
 
 .control
 set num_threads=1
+save v(en) v(clk) v(vbb) v(vdd_block)
++ v(xdut.share_a) v(xdut.share_b) v(xdut.gate_pa) v(xdut.gate_pb)
++ v(xdut.gate_ta) v(xdut.gate_tb) v(xdut.drive_pa) v(xdut.drive_pb) v(xdut.nwell_a) v(xdut.nwell_b)
++ v(xdut.clamp_gate) v(xdut.clamp_gate_n)
++ v(xdut.tie_pa) v(xdut.tie_pb) v(xdut.tie_ta) v(xdut.tie_tb) v(xdut.tie_supply)
++ v(xdut.run) v(xdut.run_up) v(xdut.run_down) v(xdut.stop) v(xdut.stop_up)
++ v(xdut.pulse_a) v(xdut.pulse_b) v(xdut.hold_a) v(xdut.hold_b) v(xdut.enable_b) v(xdut.enable_b_down)
 
 * Declare figures that outlive one run
 let fwd_worst = -1
@@ -81,7 +88,8 @@ let lead[9] = 1.5n
 * pins, from EN to the clock edge at half supply. The watch is that of the pump bench, the nodes
 * of the clock gates included, and covers the whole run with the restarts after each stop.
 * The largest step is 25 ps. At tt the figure was 62.3, 66.8 and 69.3 mV with 50, 25 and
-* 12.5 ps, so halving this step moves it by about 2.5 mV.
+* 12.5 ps (runs of 2026-12-25 on the circuit of commit 1b966f0), so halving this step moves
+* it by about 2.5 mV.
 foreach edge 0 1
   if $edge eq 0
     let edge_offset = 0

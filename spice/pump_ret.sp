@@ -3,7 +3,7 @@
 .subckt pump_ret clk en clamp vbb vdd vss
 
 * Invert the clock
-xclock_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives 12 fF of drive b gates in about 0.3 ns
+xclock_p clock_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long, slow edges into 12 fF of load and, through the clock gate, 12 fF of drive b gates
 xclock_n clock_n clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclock_load clock_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12 fF, holds clock_n within 100 mV of the rails while its pulse gate is shut
 cw_clock_n clock_n vss 1f ; estimated wire
@@ -36,7 +36,7 @@ xwrite_pe enable_n armed write_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xwrite_ne enable_n armed write_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overpowers the keeper
 xwrite_nc write_n clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xenable_p enable enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives a keeper, an inverter and two gate NMOS
-xenable_n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenable_n enable enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; short, shuts the gates' NMOS within an inverter delay of a stop
 xkeep_p enable_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
 xkeep_n enable_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, the writer wins
 xenable_clear enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; overpowers the keeper
@@ -51,7 +51,7 @@ xenable_hold enable vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 12 fF, holds en
 * enable rises, so that the first pulse of drive b starts slowly, as a fast start kicked drive
 * b above VDD and its coupled gates above ground. EN low lifts it at once, together with the
 * latches' clear, so that no clock edge just after a stop passes a short pulse.
-xenable_bp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenable_bp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, the clear below lifts enable_b at a stop
 xenable_b_clear enable_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as fast as the latch's clear
 xenable_bn enable_b enable enable_b_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto enable_b
 xenable_slow_n enable_b_down vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, sets the opening
@@ -67,16 +67,16 @@ cw_enable_b_down enable_b_down vss 0.5f ; estimated wire
 * cut pulse no faster than a clock edge ends a whole one, since a fast edge couples the drive
 * below ground through its own stack.
 xpass_an clk enable pulse_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, passes little of a clock edge as the enable falls
-xpass_ap clk enable_b pulse_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpass_ap clk enable_b pulse_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; short, carries the pulse edges into 12 fF of drive gates
 xhold_a pulse_a enable_n hold_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, little charge onto the pulse
-xhold_slow_a hold_a vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak
+xhold_slow_a hold_a vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; always on, weak, a cut pulse falls no faster than a clocked one
 cw_pulse_a pulse_a vss 1f ; estimated wire
 cw_hold_a hold_a vss 0.5f ; estimated wire
 
 xpass_bn clock_n enable pulse_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as for drive a
-xpass_bp clock_n enable_b pulse_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhold_b pulse_b enable_n hold_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold_slow_b hold_b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpass_bp clock_n enable_b pulse_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; as for drive a
+xhold_b pulse_b enable_n hold_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as for drive a
+xhold_slow_b hold_b vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as for drive a
 cw_pulse_b pulse_b vss 1f ; estimated wire
 cw_hold_b hold_b vss 0.5f ; estimated wire
 
