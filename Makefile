@@ -64,12 +64,18 @@ build/cosim/junwell_cosim.vvp: bench/junwell_cosim.sv rtl/junwell_ctrl.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ bench/junwell_cosim.sv rtl/junwell_ctrl.sv
 
-# Draw the replica ring
-layout: build/layout/ring.gds
+# Draw the replica ring and check its implants
+# signoff's decks pass a tap whose implant stops flush with its end, so layout/check_implants.py
+# checks the kit's implant enclosure rules nsd.5a and psd.5a.
+layout: build/layout/ring.gds build/layout/ring.implants
 
 build/layout/ring.gds: layout/ring.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/ring.py $@
+
+build/layout/ring.implants: build/layout/ring.gds layout/check_implants.py
+	$(PYTHON_EXE) layout/check_implants.py build/layout/ring.gds
+	touch $@
 
 # Plot the ring layout
 layout-plot: build/layout/ring.gds

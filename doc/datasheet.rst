@@ -420,7 +420,10 @@ Replica ring
 The drawn ring is 33.33 um by 15.17 um. Its thirteen stages sit in two rows, stages 1 to 7
 from left to right and 8 to 13 back, each row with a dummy stage at both ends, in one deep
 n-well ringed by n-well on VDD and a substrate tap ring on VSS. signoff/ring.toml finds zero
-DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match. The
+DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match.
+layout/check_implants.py finds every diffusion and tap enclosed by its implant by at least
+0.125 um, as the kit's rules nsd.5a and psd.5a ask. signoff's decks pass a tap whose implant
+stops flush with its end, so this own check stands beside them. The
 schematic has no wire estimates, so it runs about 30% faster than the drawn ring, and only
 the extracted ring stands for the macro.
 

@@ -50,6 +50,18 @@ Local interconnect short of the gate contacts
    exactly as wide as the poly contacts. Fix: each pad reaches 0.08 um past
    its contact on one side in each direction. DRC was then clean in both.
 
+Taps bare at the row ends
+   The ring of commit 4f6fbe7 passed signoff/ring.toml, yet the kit's rules
+   nsd.5a and psd.5a (implant enclosure of diffusion and tap, 0.125 um) failed
+   at eight places, the ends of the n-tap and p-tap of both rows. Cause: each
+   stage draws its taps and their implants to its own edge, so where a row
+   ends the implant stops flush with the tap, and the decks that signoff runs
+   do not check this rule. Fix: the top cell carries both implants 0.125 um
+   past each row end, and layout/check_implants.py, run by `make layout`,
+   checks the enclosure. It found the eight misses on the old layout and none
+   on the new one, where signoff/ring.toml still finds no DRC error and an
+   LVS match (run of 2026-12-26, DRC and LVS only).
+
 Ring rows counted as schematic through the buffer
    The first signoff/ring.toml ran its rows through the tuning bench, whose
    buffer stays schematic, so signoff judged the extracted ring's figures as

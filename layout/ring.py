@@ -54,6 +54,9 @@ ENABLE_Y = 1.73
 TRACKS = (2.78 + RISE, 3.28 + RISE)
 FOLD_X = 2.5
 
+# Enclosure of diffusion and tap by either implant
+IMPLANT_ENCLOSURE = 0.125
+
 
 class Drawing:
     """Shapes of one cell, in um."""
@@ -274,8 +277,16 @@ def main():
     for y in (lower_y, upper_y):
         top.box("nwell", ring_left, y + 2.31 + RISE, ring_right, y + 4.36 + RISE)
 
-    # Extend the rails to the straps at the right end
+    # Carry the tap implants past each row's ends
+    # A stage's taps and implants stop together at its edge, so the end of a row needs its own
+    # 0.125 um of implant beyond the tap.
     row_end = 9 * STAGE_WIDTH
+    for y, row_start in ((lower_y, STAGE_WIDTH), (upper_y, 0.0)):
+        for x in (row_start - IMPLANT_ENCLOSURE, row_end):
+            top.box("psdm", x, y - 0.045, x + IMPLANT_ENCLOSURE, y + 0.545)
+            top.box("nsdm", x, y + 3.665 + RISE, x + IMPLANT_ENCLOSURE, y + 4.305 + RISE)
+
+    # Extend the rails to the straps at the right end
     strap_vbb, strap_vss, strap_vdd = row_end + 0.6, row_end + 1.2, row_end + 1.8
     for y in (lower_y, upper_y):
         top.box("met1", row_end, y + 0.08, strap_vdd + 0.3, y + 0.42)

@@ -99,7 +99,10 @@ the supply from 0 V, and the junction row misses at ff_hot, where the negative p
 release from a well at 0 V kicks one branch above ground. signoff/pending lists every row and part that is not met, with its reason.
 
 The replica ring is drawn by layout/ring.py and passes DRC in the kit's KLayout deck and in
-Magic's full rules, and LVS.
+Magic's full rules, and LVS. Neither, as signoff runs them, finds a tap whose implant stops
+flush with its end, against the kit's rules nsd.5a and psd.5a (enclosure of diffusion and
+tap by implant, 0.125 um). layout/check_implants.py therefore checks those two rules each time
+`make layout` draws the ring.
 
 ![The drawn replica ring](doc/ring_layout.png)
 
@@ -126,7 +129,8 @@ command stops within seconds and names it.
 
 make creates the project's venv in build/venv from requirements.txt the first time a command
 needs it, and makes it again when requirements.txt changes. The first time, pip fetches the
-packages from the package index. The layout scripts run in `$PYTHON_EXE`. Every other Python
+packages from the package index. The layout scripts run in `$PYTHON_EXE`, and the venv holds a
+klayout module of its own for their tests. Every other Python
 script of the project runs in the venv, and so does each script that `signoff` starts for a
 bench.
 
@@ -153,7 +157,7 @@ make test
 
 | command | what it does |
 |---|---|
-| `make layout` | writes build/layout/ring.gds from layout/ring.py |
+| `make layout` | writes build/layout/ring.gds from layout/ring.py and checks its implant enclosures |
 | `make layout-plot` | draws doc/ring_layout.png from that layout |
 | `make crossings` | runs the block benches at the crossings and writes doc/crossings_table.rst |
 | `make model-plots` | runs the model bench at every corner on the extracted and the schematic ring, and draws doc/ring_rate.png and doc/model_error.png |
