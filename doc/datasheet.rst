@@ -641,16 +641,14 @@ the attempts. The figures below come from the CI run of commit 1b966f0 on 2026-1
   where the resistor corner is opposite to the MOS corner. The lock still settles within
   3.07 us at both of those crossings (make crossings-lock, 2026-12-23, doc/crossings.rst).
 - The stretch rows miss the 15% tuning range at ff_hot (13.4%). Lock within 5 us is met.
-- CI misses its run-time budget, and would not land within two hours on two cores. The CI run
-  of commit 1b966f0 took 123.7 minutes on eight cores, part of it beside seven scratch runs,
-  and its recover runs, at the end with the cores to themselves, took 26 to 32 minutes each,
-  against about 9 minutes in the two-core run of commit 2941465, before the return pump's
-  ties and clock gates. The return pump's stop bench alone runs 9% longer with the clock
-  gates than without them (scratch runs at tt, 2026-12-25), and the cause of the rest is not
-  traced yet. Held to two cores, the CI run of commit 2941465 took 98.1 minutes against 75,
-  and its ngspice runs 182.2 minutes against 120, with every whole-circuit run within 15
-  minutes (doc/run_times.rst). A run held to two cores on commit 1339375 was still in its
-  second configuration after 130 minutes, past CI's two-hour limit, when it was stopped. The
-  CI run of commit 8e1dbbc on eight cores spent 214.4 ngspice minutes, and its hold and lock
-  at ff_hot took 15.6 and 15.5 minutes while other runs shared the machine. No run held to
-  two cores has been made since.
+- CI misses its run-time budget, and does not land within two hours on two cores. Held to
+  two cores by taskset -c 0,1, the run of `.ci/run` on a clean clone of commit 0055885 on
+  2026-12-26 took 175.0 minutes, against 75 and against CI's limit of 120, and its ngspice
+  runs 324.4 minutes against 120. Its longest whole-circuit run, the hold at ff_hot, took
+  26.8 minutes against 15. Its whole-circuit runs took 53.9 ngspice minutes for the three
+  locks, 54.2 for the three recovers, 54.1 for the three holds and 24.1 for the agreement
+  bench, against 31.1, 26.4, 31.2 and 15.2 in the two-core run of commit 2941465, which took
+  98.1 minutes in all (doc/run_times.rst). The negative pump's bench, which holds neither the
+  ring nor the return pump, took 50.0 minutes at its three corners and five crossings against
+  30.6. The return pump's stop bench alone runs 9% longer with the clock gates than without
+  them (scratch runs at tt, 2026-12-25), and the cause of the rest is not traced yet.

@@ -59,8 +59,8 @@ Taps bare at the row ends
    do not check this rule. Fix: the top cell carries both implants 0.125 um
    past each row end, and layout/check_implants.py, run by `make layout`,
    checks the enclosure. It found the eight misses on the old layout and none
-   on the new one, where signoff/ring.toml still finds no DRC error and an
-   LVS match (run of 2026-12-26, DRC and LVS only).
+   on the new one, where signoff/ring.toml still passes whole (CI run of
+   commit 0055885 on 2026-12-26).
 
 Ring rows counted as schematic through the buffer
    The first signoff/ring.toml ran its rows through the tuning bench, whose

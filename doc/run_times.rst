@@ -54,8 +54,11 @@ still used, so its three runs took 8.2 ngspice minutes more and the one at ff_ho
 0.4 minutes of its 15-minute bound. The lock and recover runs took a little less, and the
 pumps gained 19 MOSFETs (table below).
 
-The budget is not met, and signoff/pending keeps it as lock_run_time. The run lands within
-CI's two-hour limit, but not on a host 1.6 times slower. The levers of 2026-12-24 are in the
+The budget is not met, and signoff/pending keeps it as lock_run_time. That run landed within
+CI's two-hour limit. The run of `.ci/run` on a clean clone of commit 0055885 on 2026-12-26,
+held to two cores in the same way, took 175.0 minutes and 324.4 ngspice minutes, past that
+limit. Its whole-circuit runs and the negative pump's bench each took 1.6 to 2.1 times their
+minutes in the run of commit 2941465, and the cause is not traced yet. The levers of 2026-12-24 are in the
 third table below. What is left is mostly the 89 minutes of the lock, recover and hold runs,
 whose cost follows the devices evaluated at each step.
 

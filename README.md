@@ -177,7 +177,6 @@ make test
 | signoff/crossings.toml | the block benches at the crossings of the specification's ranges |
 
 `.ci/run` installs what the tests need and runs `make test` from a clean tree. Held to two
-cores on a clean clone of commit 2941465 it took 98.1 minutes, past the project's budget of 75
-minutes and within CI's two hours (doc/run_times.rst). A run held to two cores on commit
-1339375 was still running after 130 minutes, past those two hours, and none has been made
-since. On eight cores a clean clone of commit 8e1dbbc took 40 minutes.
+cores on a clean clone of commit 0055885 on 2026-12-26 it took 175.0 minutes, past the
+project's budget of 75 minutes and past CI's two hours, where the run of commit 2941465 took
+98.1 minutes (doc/run_times.rst). signoff/pending keeps this as lock_run_time.
