@@ -1055,16 +1055,19 @@ Pump bench too short for a slow pump clock
    holds five rises after 300 ns at 10 MHz. The bench then gave its figures
    at that crossing (pump_neg bench, 2026-12-23).
 
-Recover runs past their share of the two-hour limit
-   In the clean-clone CI run of commit 1b966f0 on eight cores the three
-   recover runs, which ran at the end with the cores to themselves, took 26
-   to 32 minutes each, against about 9 minutes each in the two-core run of
-   commit 2941465, before the return pump's gate ties and clock gates. The
-   return pump's stop bench alone runs 9% longer with the clock gates than
-   without them (scratch runs at tt, 2026-12-25), so the clock gates explain
-   little of it. Cause not traced yet, and no fix yet. The whole run took
-   123.7 minutes, its first hour beside seven scratch runs, so on two cores
-   it would pass CI's two-hour limit. Listed as lock_run_time.
+Whole-circuit runs past their share of the two-hour limit
+   Held to two cores, the clean-clone CI run of commit 0055885 on
+   2026-12-26 took 175.0 minutes and 324.4 ngspice minutes, against 98.1
+   and 182.2 in the two-core run of commit 2941465. Its hold, lock and
+   recover at ff_hot took 26.8, 22.0 and 20.2 minutes against 15. The
+   whole-circuit runs and the negative pump's bench, which holds neither
+   the ring nor the return pump, each took 1.6 to 2.1 times their minutes
+   in the earlier run. The return pump's stop bench alone runs 9% longer
+   with the clock gates than without them (scratch runs at tt, 2026-12-25),
+   so the clock gates explain little of it. Since commit 2941465 the pumps
+   gained ties, driven logic nodes and clock gates, and the whole-circuit
+   benches start from a supply ramp. Cause not traced yet, and no fix yet.
+   Listed as lock_run_time.
 
 Return pump clock load in the pump bench
    The negative pump bench loaded the real pump clock with a kit and2 cell

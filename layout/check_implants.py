@@ -44,13 +44,22 @@ def main():
     cell = layout.top_cell()
     regions = {name: flat_region(layout, cell, layer) for name, layer in IMPLANTS.values()}
 
+    # Refuse a layout with nothing to check
+    # A wrong file or a layer map that has moved would otherwise pass with no misses.
+    active = flat_region(layout, cell, DIFF) + flat_region(layout, cell, TAP)
+    empty = [name for name, region in [("diffusion and tap", active), *regions.items()] if region.is_empty()]
+    if empty:
+        print(f"check_implants: {cell.name} has no {', no '.join(empty)}, so nothing was checked")
+        print("check_implants: FAIL")
+        sys.exit(1)
+
     # Check each implant against the active area that it covers
     failed = False
     for rule, (name, _) in IMPLANTS.items():
         other = regions["psdm" if name == "nsdm" else "nsdm"]
         misses = enclosure_misses(layout, cell, regions[name], other)
         print(f"check_implants: {cell.name} {rule}, enclosure of diffusion and tap by {name} "
-              f"of at least {ENCLOSURE} um: {len(misses)} misses")
+              f"of at least {ENCLOSURE} um, misses: {len(misses)}")
         centres = sorted((pair.second.bbox().center() for pair in misses), key=lambda point: (point.y, point.x))
         for centre in centres:
             print(f"check_implants:   at ({centre.x * layout.dbu:g}, {centre.y * layout.dbu:g})")

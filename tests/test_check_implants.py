@@ -31,6 +31,16 @@ def misses(layout, cell, implant, other):
     return check_implants.enclosure_misses(layout, cell, regions[implant], regions[other])
 
 
+def run_command(layout, folder):
+    """Write the layout as GDS and run the check on it as make does."""
+    gds = folder / "case.gds"
+    layout.write(str(gds))
+    run = subprocess.run([sys.executable, str(LAYOUT / "check_implants.py"), str(gds)],
+                         capture_output=True, text=True)
+    print(run.stdout)
+    return run
+
+
 def test_enclosed_tap_passes():
     print("test: a p-tap inside psdm by 0.125 um on every side")
     layout, cell = draw([(TAP, 0, 0, 3, 0.34), (PSDM, -0.125, -0.125, 3.125, 0.465)])
@@ -63,14 +73,10 @@ def test_butted_junction_passes():
 
 def test_command_fails_on_a_miss(tmp_path):
     print("test: the command exits 1 and names the rule and place of a miss")
-    layout, _ = draw([(TAP, 0, 0, 3, 0.34), (PSDM, 0, -0.125, 3.125, 0.465)])
-    gds = tmp_path / "case.gds"
-    layout.write(str(gds))
-    run = subprocess.run([sys.executable, str(LAYOUT / "check_implants.py"), str(gds)],
-                         capture_output=True, text=True)
-    print(run.stdout)
+    layout, _ = draw([(TAP, 0, 0, 3, 0.34), (PSDM, 0, -0.125, 3.125, 0.465), (NSDM, 0, 1, 1, 2)])
+    run = run_command(layout, tmp_path)
     assert run.returncode == 1
-    assert "psd.5a" in run.stdout and "1 misses" in run.stdout
+    assert "psd.5a" in run.stdout and "misses: 1" in run.stdout
     assert "at (0, 0.17)" in run.stdout
 
 
@@ -79,3 +85,11 @@ def test_command_fails_on_a_missing_file(tmp_path):
     run = subprocess.run([sys.executable, str(LAYOUT / "check_implants.py"), str(tmp_path / "none.gds")],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_command_fails_without_an_implant(tmp_path):
+    print("test: the command fails on a layout with a tap and no nsdm")
+    layout, _ = draw([(TAP, 0, 0, 3, 0.34), (PSDM, -0.125, -0.125, 3.125, 0.465)])
+    run = run_command(layout, tmp_path)
+    assert run.returncode == 1
+    assert "no nsdm" in run.stdout
